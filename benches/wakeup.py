@@ -1,0 +1,67 @@
+"""Wake-up from en rising: baseline and test pulses against the settled channel."""
+
+import os
+import sys
+
+import numpy as np
+
+from channel import SimulationError, Stimulus, simulate
+from shaper_measure import MeasureError, check_ready, measure_pulse, wakeup_us
+
+EN_RISE = 0.1e-6
+EN_EDGE = 2e-9
+SETTLED_PULSE = EN_RISE + 9e-6
+TEST_AMPLITUDE = 0.3
+RECORD_AFTER_PULSE = 1.2e-6
+
+
+def crossing(time, wave, level):
+    above = np.flatnonzero(wave >= level)
+    if len(above) == 0 or above[0] == 0:
+        raise MeasureError("ready never rises in the reference run")
+    index = above[0]
+    t0, t1, y0, y1 = time[index - 1], time[index], wave[index - 1], wave[index]
+    return float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+
+
+def pulse_run(name, start):
+    stimulus = Stimulus(en_rise=EN_RISE, pulse_start=start, pulse_amp=TEST_AMPLITUDE, stop=start + RECORD_AFTER_PULSE)
+    waves = simulate(stimulus, name)
+    figures = measure_pulse(waves["time"], waves["v(in)"], waves["v(out)"], start, baseline_window=100e-9)
+    return waves, figures
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    en_rise = EN_RISE + EN_EDGE / 2
+
+    # settled reference, its baseline trace and the time ready rises
+    reference, settled = pulse_run("settled", SETTLED_PULSE)
+    time, out = reference["time"], reference["v(out)"]
+    ready_rise = crossing(time, reference["v(ready)"], vdd / 2)
+    quiet = (time >= SETTLED_PULSE - 0.5e-6) & (time < SETTLED_PULSE)
+    settled_baseline = float(np.mean(out[quiet]))
+
+    # a pulse at ready's rising edge, and one a microsecond earlier
+    at_ready, ready_figures = pulse_run("at_ready", ready_rise)
+    early_start = ready_rise - 1e-6
+    _, early_figures = pulse_run("early", early_start)
+
+    pulses = [(early_start, early_figures.peak_height), (ready_rise, ready_figures.peak_height),
+              (SETTLED_PULSE, settled.peak_height)]
+    wakeup = wakeup_us(en_rise, time, out, settled_baseline, pulses, settled.peak_height)
+    print(f"ready_us = {(ready_rise - en_rise) * 1e6:.4g}")
+    print(f"ready_peak_error_pct = {100 * (ready_figures.peak_height / settled.peak_height - 1):.4g}")
+    print(f"early_peak_error_pct = {100 * (early_figures.peak_height / settled.peak_height - 1):.4g}")
+    print(f"wakeup_us = {wakeup:.4g}")
+
+    # ready must not rise before the channel has settled
+    check_ready(ready_rise, pulses, settled.peak_height, at_ready["time"], at_ready["v(out)"], settled_baseline)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,43 @@
+.subckt pz_stage vdd vss vbl in pz ib hold hold_b t0 t0_b t1 t1_b
+
+* series input resistor
+xrs in ins vss sky130_fd_pr__res_high_po w=1 l=9.0  $ 3.3 k, rs*cpz 6.6 ns against the 2 ns edge
+
+* zero, rpz string from the input end
+xrpz2 ins rpz_a vss sky130_fd_pr__res_high_po w=0.35 l=166.70  $ r/3 segment, t1
+xrpz1 rpz_a rpz_b vss sky130_fd_pr__res_high_po w=0.35 l=82.87  $ r/6 segment, t0
+xrpz0 rpz_b vg vss sky130_fd_pr__res_high_po w=0.35 l=376.30  $ 0.75 r of 500 k
+xcpz ins vg sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47  $ 2 pF, rpz*cpz = 1 us at m = 1
+
+* rpz trim switches, on when the bit is low
+xnpz1 ins t1_b rpz_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 k against 83 k
+xppz1 ins t1 rpz_a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpz0 rpz_a t0_b rpz_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppz0 rpz_a t0 rpz_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pole, rf string from the output end
+xrf2 pz rf_a vss sky130_fd_pr__res_high_po w=1 l=15.26  $ r/3 segment, t1
+xrf1 rf_a rf_b vss sky130_fd_pr__res_high_po w=1 l=7.05  $ r/6 segment, t0
+xrf0 rf_b vg vss sky130_fd_pr__res_high_po w=1 l=35.81  $ 0.75 r of 16 k
+xcf pz vg sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47  $ 2 pF, gain cpz/cf = 1
+
+* rf trim switches
+xnf1 pz t1_b rf_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 60 ohm with the pfet
+xpf1 pz t1 rf_a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnf0 rf_a t0_b rf_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpf0 rf_a t0 rf_b vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* amplifier
+xamp vdd vss vbl vg drive ib hold hold_b opamp_fc
+* loop probe for the stability testbench
+vloop drive pz 0
+
+* hold switches to baseline
+xhvg vg hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, off junction on the virtual ground
+xhpz pz hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire
+cwvg vg vss 20f
+cwpz pz vss 30f
+cwins ins vss 15f
+.ends pz_stage

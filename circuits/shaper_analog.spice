@@ -1,0 +1,30 @@
+.subckt shaper_analog vdd vss vbl in out en hold trim0 trim1
+
+* enable
+xenb en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_2
+xenp en_b vss vss vdd vdd en_i sky130_fd_sc_hd__inv_2
+
+* hold lines, each drives about 30 switch and power-down gates
+xholdb hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_4
+xholdp hold_b vss vss vdd vdd hold_i sky130_fd_sc_hd__inv_4
+
+* trim code
+xt0b trim0 vss vss vdd vdd t0_b sky130_fd_sc_hd__inv_2
+xt0p t0_b vss vss vdd vdd t0 sky130_fd_sc_hd__inv_2
+xt1b trim1 vss vss vdd vdd t1_b sky130_fd_sc_hd__inv_2
+xt1p t1_b vss vss vdd vdd t1 sky130_fd_sc_hd__inv_2
+
+* reference
+xbias vdd vss en_i en_b ib_pz ib_lp ib_sk ib_buf bias
+
+* shaping
+xcore vdd vss vbl in sk hold_i hold_b t0 t0_b t1 t1_b ib_pz ib_lp ib_sk shaper_core
+
+* line driver
+xbuf vdd vss sk out vbl ib_buf hold_i hold_b buffer_ab
+
+* wire
+cwsk sk vss 50f
+cwhold hold_i vss 100f
+cwholdb hold_b vss 100f
+.ends shaper_analog

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """A waveform or a set of figures that cannot give a valid measurement."""
