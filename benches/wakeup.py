@@ -47,9 +47,10 @@ def main():
     early_start = ready_rise - 1e-6
     _, early_figures = pulse_run("early", early_start)
 
-    pulses = [(early_start, early_figures.peak_height), (ready_rise, ready_figures.peak_height),
-              (SETTLED_PULSE, settled.peak_height)]
-    wakeup = wakeup_us(en_rise, time, out, settled_baseline, pulses, settled.peak_height)
+    # the baseline is judged up to the settled pulse, whose own tail depends on the trim code
+    pulses = [(early_start, early_figures.peak_height), (ready_rise, ready_figures.peak_height)]
+    before = time < SETTLED_PULSE
+    wakeup = wakeup_us(en_rise, time[before], out[before], settled_baseline, pulses, settled.peak_height)
     print(f"ready_us = {(ready_rise - en_rise) * 1e6:.4g}")
     print(f"ready_peak_error_pct = {100 * (ready_figures.peak_height / settled.peak_height - 1):.4g}")
     print(f"early_peak_error_pct = {100 * (early_figures.peak_height / settled.peak_height - 1):.4g}")

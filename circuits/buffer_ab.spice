@@ -1,8 +1,9 @@
 .subckt buffer_ab vdd vss inp out vbl ib pd pd_b
 
 * bias from ib
-xsw ib pd_b vbnc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens ib when held
-xrnc vbnc vbn vss sky130_fd_pr__res_high_po w=1.41 l=129.23 $ cascode gate 0.3 v above vbn
+* ib feeds the cascode gate directly. A series switch gated by pd_b, which sits at vdd when released,
+* coupled supply ripple into that gate and left -26 dB from vdd to out at 1 MHz (ss_0C_1v70).
+xrnc ib vbn vss sky130_fd_pr__res_high_po w=1.41 l=129.23 $ cascode gate 0.3 v above vbn
 xnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink, 10 ua
 xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units, fast release
 xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=2 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16 $ 2 units
@@ -18,8 +19,8 @@ xf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=6 ad=11.74 as=15.66 pd=82
 xf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=6 ad=11.74 as=15.66 pd=82.74 ps=110.3 $ 6 units, 60 ua
 xc1 a1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
 xc2 gp vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
-xc3 a1 vbnc s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xc4 gp vbnc s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xc3 a1 ib s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xc4 gp ib s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 xm1 s1 a1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ long against 1/f
 xm2 s2 a1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ long against 1/f
 c1 gp vss 20f $ wire
@@ -101,7 +102,7 @@ xr2_22 r2_21 fb vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 * hold
 xh out pd vbl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties out to vbl
 xd1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off
-xd2 vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascodes off
+xd2 ib pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascodes off, sinks ib
 xd3 a1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off
 xd4 gn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down off
 xd5 vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources off

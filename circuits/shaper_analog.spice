@@ -9,10 +9,22 @@ xholdb hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_4
 xholdp hold_b vss vss vdd vdd hold_i sky130_fd_sc_hd__inv_4
 
 * trim code
-xt0b trim0 vss vss vdd vdd t0_b sky130_fd_sc_hd__inv_2
-xt0p t0_b vss vss vdd vdd t0 sky130_fd_sc_hd__inv_2
-xt1b trim1 vss vss vdd vdd t1_b sky130_fd_sc_hd__inv_2
-xt1p t1_b vss vss vdd vdd t1 sky130_fd_sc_hd__inv_2
+xt0b trim0 vss vss vdd vdd t0_b_drive sky130_fd_sc_hd__inv_2
+xt0p t0_b_drive vss vss vdd vdd t0_drive sky130_fd_sc_hd__inv_2
+xt1b trim1 vss vss vdd vdd t1_b_drive sky130_fd_sc_hd__inv_2
+xt1p t1_b_drive vss vss vdd vdd t1_drive sky130_fd_sc_hd__inv_2
+
+* trim line filters
+* The lines are static, so each gets a 500 Hz low-pass to vss. A high line is vdd through the
+* inverter, and its ripple reached the strings through the switch gates (3 dB of rejection at 1 MHz).
+xrt0 t0_drive t0 vss sky130_fd_pr__res_high_po w=0.35 l=300  $ 300 k
+xrt0b t0_b_drive t0_b vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt1 t1_drive t1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt1b t1_b_drive t1_b vss sky130_fd_pr__res_high_po w=0.35 l=300
+xct0 t0 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF
+xct0b t0_b vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xct1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xct1b t1_b vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * reference
 xbias vdd vss en_i en_b ib_pz ib_lp ib_sk ib_buf bias

@@ -1,0 +1,135 @@
+Design notes
+============
+
+Each failure met while designing the channel is kept here with its cause and its fix. Figures are from
+schematic simulations in ngspice, at the corner named.
+
+Amplifiers
+----------
+
+Second loop crossing in ``opamp_fc``
+   With cascode compensation alone, the inner loop through the driver, the compensation capacitor and the
+   cascode source peaked between 450 and 650 MHz, and the loop gain crossed 0 dB a second time with a
+   negative margin. A margin read at the first crossing showed 108 degrees and hid it. A 0.25 pF capacitor
+   from the first-stage output to vss damps the inner loop, and the compensation capacitor was cut to
+   0.8 pF. The stability testbench reads the phase at the first and the last crossing and keeps the worse.
+
+Starved folding branches
+   Channel-length modulation between the pfet bias diode (Vds 1.18 V) and the folding sources (0.37 V) left
+   7 uA in each cascode branch. The diode was resized, which gives 95 uA sources and 23 uA branches.
+
+Output stage on before the first stage
+   Releasing hold at ss_0C_1v70, a 10 uA branch charging the pfet gates let the class-A load turn on first
+   and drove the outputs to 1.69 V, and the chain took 526 ns to settle. That branch now carries 20 uA, and
+   the chain settles in 437 ns.
+
+Sink headroom at ff_70C_1v90
+   The ``opamp_fc`` sinks had 0.224 V across them against a saturation voltage of 0.192 V. The nfet cascode
+   bias diode was lengthened from 4 to 6 um, giving 0.316 V.
+
+Follower phase margin
+   With 0.5 pF of output capacitance the Sallen-Key follower reached only 56 degrees at 1.15 V. It now has
+   0.8 pF to vss and at least 62 degrees.
+
+Output buffer
+-------------
+
+Class-AB gate levels
+   A pfet_01v8 needs 1.0 to 1.3 V of gate drive at microampere currents, and the usual floating class-AB
+   pair put the pull-up gate below the pull-down gate at ss_0C_1v70. The pull-down gate is instead driven
+   by a fixed current less a fifth of the pull-up current.
+
+Compensation into the pfet cascode source
+   That node follows vdd, and the capacitor carried supply ripple to the output (-29 dB at 1 MHz). The
+   capacitor goes to the nfet cascode source, which gave -54 dB.
+
+Oscillation near 100 MHz
+   The buffer oscillated at about 100 MHz with 170 mV peak to peak, though its loop gain crossed 0 dB at
+   10 MHz with about 100 degrees. The local loop through the compensation capacitor and the pull-up gate
+   peaked near 90 MHz. An RC snubber (4 pF, 3 kohm) from the pull-up gate to vdd removed it.
+
+Pull-up drain conductance
+   A 0.18 um pull-up passed vdd to out at -46 dB at 1 MHz (ff_70C_1v90). At 0.5 um it is -74 dB.
+
+Tail headroom at ss_0C_1v70
+   A 32/2 tail lost 25% of its current for lack of headroom. It is now eight 8/1 units.
+
+Supply ripple on the cascode gate
+   The nfet cascode gate was first biased from a pfet source, which coupled vdd into it. It is fed from ib
+   through a 30 kohm resistor. A series switch in the ib path, gated by pd_b (which sits at vdd when
+   released), then coupled the ripple back in and left -26 dB from vdd to out at 1 MHz at ss_0C_1v70. The
+   switch was removed, and hold now pulls the cascode gate and the sinks to vss instead.
+
+Full scale from the first cut
+   With the plan's buffer gain of 1.90 the channel gave 319.7 mV at tt for a 300 mV input, short of the
+   332.5 mV bound. The gain was set to 2.10 (R2 of 22 units against R1 of 20), which gives 350 mV.
+
+Bias
+----
+
+Start-up kick too short
+   A 10 ns kick left the reference near zero current at ss_0C_1v70, and the gates on the pfet line then
+   took 2 us to charge. The sense node is now slower, so the kick lasts a few hundred ns and the reference
+   is within 5% in 0.48 us.
+
+Rearming after a collapse
+   The start-up senses the reference only through a node that leakage rearms. A collapse with en high
+   would be rearmed in about 10 us at ff_70C_1v90 but in hundreds of microseconds at 25 C, so toggling en
+   is the recovery. This was not simulated to the end at tt or ss.
+
+Time base and supply rejection
+------------------------------
+
+Peaking at ss_0C_1v70
+   The first cut peaked at 125.4 ns at ss_0C_1v70 (best code 00) against the 130 ns limit, because the
+   amplifiers are slower there. The pole time constants (Rf Cf, R12 C1 and the Sallen-Key pair) were
+   shortened by 8%, keeping Rpz Cpz at 1 us.
+
+Trim switch wells
+   The trim switches' pfets sat in wells on vdd, and their junctions put supply ripple into the resistor
+   strings (-44 dB from vdd to sk at 1 MHz at ss_0C_1v70). Each pfet now has its own well tied to its outer
+   terminal. The well's capacitance to the substrate is not part of the transistor model and is not
+   simulated.
+
+Trim lines
+   A high trim line is vdd through an inverter, and its ripple reached the strings through the switch
+   gates, about 3 dB of rejection at 1 MHz. Each line has a 300 kohm, 1 pF low-pass to vss.
+
+Sequencer and co-simulation
+---------------------------
+
+Unknown flops at time zero
+   With en low from time zero Icarus sees no falling edge, so every flop stayed unknown and the first wake
+   did nothing. The flops reset from a copy of en made by ``always_comb``, which Icarus runs once at time
+   zero.
+
+Released hold at the operating point
+   d_cosim starts its outputs at 0, so hold reads released during the operating point and for the first
+   nanosecond. This cannot be changed from the netlist. Testbenches that need a held operating point drive
+   hold from a source, and the transient benches hold from 1 ns on.
+
+Missing logic module
+   Without the compiled module ngspice exits 0, printing only "Unable to open input file" and a warning
+   about mismatched input counts, with hold released. The transient scripts fail on those messages, and
+   the power testbench fails unless ready is high when awake and low when asleep.
+
+Testbenches and measurement
+---------------------------
+
+Parameter defaults in a shared include
+   The first ``psrr`` deck set its supply ac amplitude before including the shared fixture, whose own
+   default came later and won, so the run read no ripple at all. The fixture now defines no parameters,
+   and every deck sets all of them.
+
+Reference current read at one point
+   A point value of the reference branch current carries the integrator's ripple, which read 12% high in
+   the start-up bench. The bench averages over 4 us.
+
+Tail read from samples
+   Taking the tail only from samples read 3 to 6% low on a 2 ns grid. The tail is interpolated at the start
+   of its window.
+
+Wake-up judged on the settled pulse's tail
+   The wake-up bench first judged the baseline up to the end of the record, which includes the tail of the
+   settled reference pulse. At the default code that tail is 2.6% at ss_0C_1v70, and the run failed. The
+   baseline is now judged up to the settled pulse.

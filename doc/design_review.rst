@@ -1,0 +1,114 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through the plan by hand and reported only faults that they could show. A second review of the plan
+against the specification followed. Every finding below changed the plan or the way it is verified, and no
+limit was eased. The last column names the testbench or run that covers each finding. Benches are those of
+``signoff/shaper.toml``, and each runs at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - First-cut values at code 10 put the four codes at -31% to +15% of nominal. At ff_70C_1v90 the time
+       base is 0.765, and the best code left a -11.8% zero error and a tail near 1%.
+     - serious
+     - Shaping values are given at the nominal time base (m = 1). Every shaping resistor is 0.75 R plus
+       segments of R/6 and R/3, so the codes sit at m = 0.75, 0.917, 1.083 and 1.25. Code 10 stays the
+       default.
+     - ``pulse``: code, tail and peaking at each of the four codes, tail row at ff_70C_1v90
+   * - R2
+     - Bare folded cascodes driving the 7 to 11 kohm networks have a loop gain of 4 to 5, losing about 25%
+       of the gain, and the loss moves with the code.
+     - serious
+     - ``opamp_fc`` adds a class-A output stage with cascode compensation to the folded cascode. The buffer
+       gain (2.10) is set from the simulated chain at tt.
+     - ``stability``: loop gain at 2 MHz (``loop2meg_pz``, ``loop2meg_lpf``, at least 30); ``pulse``: full
+       scale at all four codes
+   * - R3
+     - Counting only the poles, the plan's peaking came out 113 to 135 ns at tt and up to 144 ns at
+       ss_0C_1v70.
+     - serious
+     - The pole time constants were scaled from the simulated channel (the first cut peaked at 125 ns at
+       ss_0C_1v70, and the poles were then shortened by 8%). The zero stays at 1 us.
+     - ``pulse``: peaking row at every corner
+   * - R4
+     - At tt codes 01 and 10 tie on tail within hundredths of a point while their peaking times differ by
+       17 ns, so the chosen code and the printed peaking flip.
+     - serious
+     - Codes within 0.1 point of the smallest tail count as tied, and of those the one whose peaking is
+       nearest 100 ns is taken.
+     - ``tests/test_measure_trim.py``: ties and unequal values in both orders
+   * - R5
+     - A Miller-compensated buffer passes vdd to out above its dominant pole, leaving 32 to 39 dB at 1 MHz.
+     - serious
+     - Cascode compensation into nfet cascode sources in the buffer and in ``opamp_fc``, capacitors to vss,
+       no series switch or logic line at vdd on a bias node, trim lines low-pass filtered, and trim switch
+       wells tied to their own terminals.
+     - ``psrr`` at every corner and over eight mismatch samples
+   * - R6
+     - The start-up row divided by an operating point that could itself be the zero-current state, so a
+       start-up that never fired could print 1.0.
+     - serious
+     - The reference is a transient at the same corner in which en rises on a settled supply. The run ends
+       with an error if that current is below half the design current (2.5 of 5 uA).
+     - ``startup``: two transients
+   * - R7
+     - The ac and noise benches reach their operating point before any clock edge, so a held or unbiased
+       channel could read high rejection and low noise.
+     - serious
+     - ``psrr``, ``noise``, ``stability`` and ``inl`` instantiate ``shaper_analog`` with hold released by a
+       source. They print supply current, out - vbl and the reference current, and end with an error
+       outside 0.7 mA, 2.5 uA and 100 mV.
+     - ``psrr``, ``noise``, ``stability``, ``inl``
+   * - R8
+     - Flops clocked at 20 MHz while asleep draw about 6 uA, and d_cosim draws no supply current.
+     - serious
+     - en gates the sequencer clock at its root, and the gate also closes once ready is set. Power figures
+       leave the logic out, and the power-down row stays pending until the synthesised sequencer runs as
+       kit cells at transistor level.
+     - ``power``; pending list
+   * - R9
+     - ready rises at a fixed 4.6 us whether or not the channel has settled.
+     - minor
+     - The wake-up bench places a test pulse at ready's rising edge and fails the run if its peak is off by
+       more than 1% or the baseline by more than 2 mV.
+     - ``wakeup``
+   * - R10
+     - With the reference on and hold closed, each amplifier would drive its offset times its gain into a
+       closed switch, and the buffer its full current into vbl.
+     - minor
+     - Every amplifier's power-down follows hold, so the amplifiers are off while hold is closed.
+     - ``wakeup``, ``power``
+   * - R11
+     - Rs near 2 k lets the 2 ns edge steer the pole-zero input pair 70 to 85% at full scale.
+     - minor
+     - Rs = 3.3 k (Rs Cpz = 6.6 ns), and the pole-zero tail current is 140 uA.
+     - ``inl``: peaking time at each amplitude and its spread
+   * - R12
+     - The sk node's parasitics move the peak by -0.46% for each 1% of C22, and the Sallen-Key switches sit
+       on swinging nodes.
+     - minor
+     - C22 counts 0.1 pF of node parasitics. The R22 switches are placed at the middle node, away from the
+       follower input. The extracted core is still to be judged.
+     - ``inl``; the extracted core is pending
+   * - R13
+     - The power total was misadded, and the beta multiplier's currents rise 27 to 55% at ff_70C_1v90.
+     - minor
+     - Budget corrected to 1.42 mA and 2.56 mW at tt. The fast-corner figure belongs in the datasheet,
+       which is not written yet.
+     - ``power`` at tt
+   * - S1
+     - The INL row divides by the 350 mV full scale of out. Measured at the core's sk node, where full scale
+       is about 185 mV, a 1.7 mV deviation would print 0.49% for a true 0.92%.
+     - serious
+     - The ``inl`` bench measures peak heights at out, with the transistor buffer after the core, and
+       divides by 350 mV. The extracted-core configuration must keep the buffer after the core.
+     - ``inl``; ``tests/test_measure_inl.py``
