@@ -6,22 +6,13 @@ import sys
 import numpy as np
 
 from channel import SimulationError, Stimulus, simulate
-from shaper_measure import MeasureError, check_ready, measure_pulse, wakeup_us
+from shaper_measure import MeasureError, check_ready, measure_pulse, rising_edge, wakeup_us
 
 EN_RISE = 0.1e-6
 EN_EDGE = 2e-9
 SETTLED_PULSE = EN_RISE + 9e-6
 TEST_AMPLITUDE = 0.3
 RECORD_AFTER_PULSE = 1.2e-6
-
-
-def crossing(time, wave, level):
-    above = np.flatnonzero(wave >= level)
-    if len(above) == 0 or above[0] == 0:
-        raise MeasureError("ready never rises in the reference run")
-    index = above[0]
-    t0, t1, y0, y1 = time[index - 1], time[index], wave[index - 1], wave[index]
-    return float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
 
 
 def pulse_run(name, start):
@@ -38,7 +29,7 @@ def main():
     # settled reference, its baseline trace and the time ready rises
     reference, settled = pulse_run("settled", SETTLED_PULSE)
     time, out = reference["time"], reference["v(out)"]
-    ready_rise = crossing(time, reference["v(ready)"], vdd / 2)
+    ready_rise = rising_edge(time, reference["v(ready)"], vdd / 2)
     quiet = (time >= SETTLED_PULSE - 0.5e-6) & (time < SETTLED_PULSE)
     settled_baseline = float(np.mean(out[quiet]))
 

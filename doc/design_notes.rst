@@ -61,7 +61,7 @@ Supply ripple on the cascode gate
    switch was removed, and hold now pulls the cascode gate and the sinks to vss instead.
 
 Full scale from the first cut
-   With the plan's buffer gain of 1.90 the channel gave 319.7 mV at tt for a 300 mV input, short of the
+   With the first-cut buffer gain of 1.90 the channel gave 319.7 mV at tt for a 300 mV input, short of the
    332.5 mV bound. The gain was set to 2.10 (R2 of 22 units against R1 of 20), which gives 350 mV.
 
 Bias

@@ -2,7 +2,7 @@ from .errors import MeasureError
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent
 from .pulse import PulseFigures, measure_pulse
 from .trim import TrimChoice, choose_trim
-from .wakeup import ReadyCheck, check_ready, wakeup_us
+from .wakeup import ReadyCheck, check_ready, rising_edge, wakeup_us
 from .wrdata import read_wrdata
 
 __all__ = [
@@ -17,5 +17,6 @@ __all__ = [
     "inl_percent",
     "measure_pulse",
     "read_wrdata",
+    "rising_edge",
     "wakeup_us",
 ]

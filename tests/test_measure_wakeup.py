@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from shaper_measure import MeasureError, check_ready, wakeup_us
+from shaper_measure import MeasureError, check_ready, rising_edge, wakeup_us
 
 EN_RISE = 1e-6
 SETTLED_BASELINE = 0.9
@@ -128,3 +128,23 @@ def test_no_pulse_at_ready_fails():
     with pytest.raises(MeasureError, match="no test pulse"):
         check_ready(4.6e-6, [(4.0e-6, SETTLED_PEAK), (5.2e-6, SETTLED_PEAK)], SETTLED_PEAK, t, out,
                     SETTLED_BASELINE)
+
+
+def test_rising_edge_on_a_ramp():
+    time = np.linspace(0.0, 10e-6, 101)
+    wave = np.clip((time - 4e-6) / 1e-6, 0.0, 1.0) * 1.8
+    assert rising_edge(time, wave, 0.9) == pytest.approx(4.5e-6, abs=1e-12)
+
+
+def test_rising_edge_of_a_pulse_not_its_fall():
+    time = np.linspace(0.0, 10e-6, 1001)
+    pulse = 1.8 * (np.clip((time - 2e-6) / 0.1e-6, 0.0, 1.0) - np.clip((time - 6e-6) / 0.1e-6, 0.0, 1.0))
+    assert rising_edge(time, pulse, 0.9) == pytest.approx(2.05e-6, abs=1e-12)
+    with pytest.raises(MeasureError):
+        rising_edge(time, 1.8 - pulse, 0.9)
+
+
+def test_rising_edge_that_never_comes():
+    time = np.linspace(0.0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        rising_edge(time, np.zeros_like(time), 0.9)
