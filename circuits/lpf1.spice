@@ -12,16 +12,10 @@ xr120 r12_b vg vss sky130_fd_pr__res_high_po w=1 l=63.08  $ 0.75 r of 27.8 k, ga
 xc1 lp vg sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30  $ 0.92 pF, first-order pole
 
 * trim switches
-* Each pfet sits in its own well tied to its outer terminal. A well on vdd put
-* supply ripple into the strings, -44 dB from vdd to sk at 1 MHz at ss_0C_1v70.
-xn111 pz t1_b r11_a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ lvt, under 250 ohm at ss_0C_1v70
-xp111 pz t1 r11_a pz sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn110 r11_a t0_b r11_b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp110 r11_a t0 r11_b r11_a sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn121 lp t1_b r12_a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp121 lp t1 r12_a lp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn120 r12_a t0_b r12_b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp120 r12_a t0 r12_b r12_a sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xs11_t1 pz r11_a t1_b t1 vss trim_switch w=20  $ under 250 ohm at ss_0C_1v70
+xs11_t0 r11_a r11_b t0_b t0 vss trim_switch w=20
+xs12_t1 lp r12_a t1_b t1 vss trim_switch w=20
+xs12_t0 r12_a r12_b t0_b t0 vss trim_switch w=20
 
 * amplifier
 xamp vdd vss vbl vg drive ib hold hold_b opamp_fc

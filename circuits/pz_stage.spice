@@ -10,12 +10,8 @@ xrpz0 rpz_b vg vss sky130_fd_pr__res_high_po w=0.35 l=376.30  $ 0.75 r of 500 k
 xcpz ins vg sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47  $ 2 pF, rpz*cpz = 1 us at m = 1
 
 * rpz trim switches, on when the bit is low
-* Each pfet sits in its own well tied to its outer terminal. A well on vdd put
-* supply ripple into the strings, -44 dB from vdd to sk at 1 MHz at ss_0C_1v70.
-xnpz1 ins t1_b rpz_a vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, 2.5 k against 83 k at ss
-xppz1 ins t1 rpz_a ins sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpz0 rpz_a t0_b rpz_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppz0 rpz_a t0 rpz_b rpz_a sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspz_t1 ins rpz_a t1_b t1 vss trim_switch w=2  $ 2.5 k against 83 k at ss_0C_1v70
+xspz_t0 rpz_a rpz_b t0_b t0 vss trim_switch w=2
 
 * pole, rf string from the output end
 xrf2 pz rf_a vss sky130_fd_pr__res_high_po w=1 l=13.95  $ r/3 segment, t1
@@ -24,10 +20,8 @@ xrf0 rf_b vg vss sky130_fd_pr__res_high_po w=1 l=32.85  $ 0.75 r of 14.7 k, tau_
 xcf pz vg sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47  $ 2 pF, gain cpz/cf = 1
 
 * rf trim switches
-xnf1 pz t1_b rf_a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ lvt, under 250 ohm at ss_0C_1v70
-xpf1 pz t1 rf_a pz sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnf0 rf_a t0_b rf_b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpf0 rf_a t0 rf_b rf_a sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsf_t1 pz rf_a t1_b t1 vss trim_switch w=20  $ under 250 ohm at ss_0C_1v70
+xsf_t0 rf_a rf_b t0_b t0 vss trim_switch w=20
 
 * amplifier
 xamp vdd vss vbl vg drive ib hold hold_b opamp_fc

@@ -91,6 +91,14 @@ Trim switch wells
    terminal. The well's capacitance to the substrate is not part of the transistor model and is not
    simulated.
 
+Trim switch on-resistance
+   The first trim switches were standard-threshold transmission gates. Swept alone at ss_0C_1v70 with
+   1 uA through them, a 10/20 um gate measured 0.7 to 2.4 kohm and a 4/8 um gate 1.8 to 7 kohm between
+   0.85 and 1.15 V, comparable to the R/6 segments that they short and strongly signal dependent. The
+   switches are now low-threshold pairs (``trim_switch``, 20/40 um in the shaping strings). The ``switch``
+   testbench measures the on-resistance over 0.9 to 1.09 V, and INL at ss_0C_1v70 fell from 0.25% to 0.16%
+   (``inl`` bench, schematic).
+
 Trim lines
    A high trim line is vdd through an inverter, and its ripple reached the strings through the switch
    gates, about 3 dB of rejection at 1 MHz. Each line has a 300 kohm, 1 pF low-pass to vss.
