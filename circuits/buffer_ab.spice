@@ -1,26 +1,26 @@
 .subckt buffer_ab vdd vss inp out vbl ib pd pd_b
 
 * bias from ib
-* ib feeds the cascode gate directly. A series switch gated by pd_b, which sits at vdd when released,
-* coupled supply ripple into that gate and left -26 dB from vdd to out at 1 MHz (ss_0C_1v70).
-xrnc ib vbn vss sky130_fd_pr__res_high_po w=1.41 l=129.23 $ cascode gate 0.3 v above vbn
-xnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink, 10 ua
-xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units, fast release
-xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=2 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16 $ 2 units
-xnbc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
-xpbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, 0.3 v on sources
+* Every bias device is 2 um long so that the lines carry less relative current noise.
+xnb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink, 10 ua
+xnbp vbp ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units, fast release
+xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40.5 l=2 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 3 units
+xnbc vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units, fast release
+xpbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ narrow, 0.3 v on sources
 xcbp vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ quiet cascode gate
 
 * input pair and folded cascode
-xt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units, 80 ua
+* The nmos cascode gates sit on vbl. Noise on these gates reaches out through the compensation
+* capacitor at s2, and a gate biased from ib through 30 kohm put about 300 uV rms on out.
+xt tail ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 units, 80 ua
 xin1 f1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
 xin2 f2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
 xf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=6 ad=11.74 as=15.66 pd=82.74 ps=110.3 $ 6 units, 60 ua
 xf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=6 ad=11.74 as=15.66 pd=82.74 ps=110.3 $ 6 units, 60 ua
 xc1 a1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
 xc2 gp vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
-xc3 a1 ib s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xc4 gp ib s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xc3 a1 vbl s1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches xc4
+xc4 gp vbl s2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, quiet s2
 xm1 s1 a1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ long against 1/f
 xm2 s2 a1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ long against 1/f
 c1 gp vss 20f $ wire
@@ -29,7 +29,9 @@ c2 fb vss 10f $ wire
 * compensation
 * Only the nmos cascode source takes the capacitor. The pmos side (f2) follows vdd and would inject
 * the supply ripple through the capacitor into gp, which cost 25 dB of rejection at 1 MHz.
-xcc2 out s2 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ sets 12 mhz loop crossover
+* The capacitor slews at the 20 uA mirror branch over its value. At 8 pF the output noise fell by
+* 50 uV, but a 300 mV input reached out at 290 mV instead of 346 mV (tt_25C_1v80).
+xcc2 out s2 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf, 5 v/us slew
 * Without the snubber the loop through the compensation capacitor and gp rings near 90 MHz
 * and the whole loop oscillates there, though its gain crosses 0 dB at 10 MHz with 100 degrees.
 xcsn gp sn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ snubber to vdd
@@ -55,54 +57,53 @@ c4 out vss 50f $ wire
 vloop drive out 0
 
 * gain 1 + r2/r1 from one unit resistor, a step of 0.05 for each unit in r2
-xr1_01 fb r1_1 vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ 20 units, 12.4k
-xr1_02 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_03 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_04 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_05 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_06 r1_5 r1_6 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_07 r1_6 r1_7 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_08 r1_7 r1_8 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_09 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_10 r1_9 r1_10 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_12 r1_11 r1_12 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_13 r1_12 r1_13 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_14 r1_13 r1_14 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_15 r1_14 r1_15 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_16 r1_15 r1_16 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_17 r1_16 r1_17 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_18 r1_17 r1_18 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_19 r1_18 r1_19 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr1_20 r1_19 vbl vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xr1_01 fb r1_1 vss sky130_fd_pr__res_high_po w=2.82 l=1.5 $ 20 units, 6.2k against thermal noise
+xr1_02 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_03 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_04 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_05 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_06 r1_5 r1_6 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_07 r1_6 r1_7 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_08 r1_7 r1_8 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_09 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_10 r1_9 r1_10 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_12 r1_11 r1_12 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_13 r1_12 r1_13 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_14 r1_13 r1_14 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_15 r1_14 r1_15 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_16 r1_15 r1_16 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_17 r1_16 r1_17 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_18 r1_17 r1_18 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_19 r1_18 r1_19 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_20 r1_19 vbl vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 
-xr2_01 out r2_1 vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ r2 = 22 units, gain 2.10 from the chain's 320 mV at tt
-xr2_02 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_03 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_04 r2_3 r2_4 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_05 r2_4 r2_5 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_06 r2_5 r2_6 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_07 r2_6 r2_7 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_08 r2_7 r2_8 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_09 r2_8 r2_9 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_19 r2_18 r2_19 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_20 r2_19 r2_20 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_21 r2_20 r2_21 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xr2_22 r2_21 fb vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xr2_01 out r2_1 vss sky130_fd_pr__res_high_po w=2.82 l=1.5 $ r2 = 22 units, gain 2.10 from the chain's 320 mV at tt
+xr2_02 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_03 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_04 r2_3 r2_4 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_05 r2_4 r2_5 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_06 r2_5 r2_6 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_07 r2_6 r2_7 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_08 r2_7 r2_8 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_09 r2_8 r2_9 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_19 r2_18 r2_19 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_20 r2_19 r2_20 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_21 r2_20 r2_21 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_22 r2_21 fb vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 
 * hold
 xh out pd vbl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties out to vbl
-xd1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off
-xd2 ib pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascodes off, sinks ib
+xd1 ib pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off, takes ib
 xd3 a1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off
 xd4 gn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down off
 xd5 vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources off

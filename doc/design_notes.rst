@@ -54,11 +54,28 @@ Pull-up drain conductance
 Tail headroom at ss_0C_1v70
    A 32/2 tail lost 25% of its current for lack of headroom. It is now eight 8/1 units.
 
-Supply ripple on the cascode gate
-   The nfet cascode gate was first biased from a pfet source, which coupled vdd into it. It is fed from ib
-   through a 30 kohm resistor. A series switch in the ib path, gated by pd_b (which sits at vdd when
-   released), then coupled the ripple back in and left -26 dB from vdd to out at 1 MHz at ss_0C_1v70. The
-   switch was removed, and hold now pulls the cascode gate and the sinks to vss instead.
+Cascode gate bias
+   The nfet cascode gates were first biased from a pfet source, which coupled vdd into them. Fed from ib
+   through a 30 kohm resistor with a series switch gated by pd_b (which sits at vdd when released), they
+   still carried supply ripple, -26 dB from vdd to out at 1 MHz at ss_0C_1v70. Without the switch they
+   carried the bias current's noise and the resistor's own noise, which reached out through the
+   compensation capacitor (about 300 uV rms at tt_25C_1v80, with the channel at 620 uV). The cascode gates
+   now sit on vbl, and the channel noise is 427 uV.
+
+Noise common to both folded branches
+   Noise from the pfet sources and the tail should cancel between the branches, but above a few MHz the
+   mirror's share reaches s2 and divides between the cascode and the compensation capacitor, while the
+   other share goes straight to the pull-up gate. Longer bias devices (2 um) and a wider cascode (40/0.5)
+   reduced it.
+
+Filters on the bias lines
+   Capacitors on ib and on the pfet bias line, discharged by pd, left out unsettled 0.5 us after release,
+   and an RC on the pfet line alone let the pull-down come up first and drove out to 0 V. The filters were
+   left out, and the bias lines release faster instead.
+
+Compensation capacitor and slewing
+   An 8 pF compensation capacitor lowered the channel noise to 374 uV, but s2 then slews at 20 uA over
+   8 pF, and a 300 mV input reached out at 290 mV. The capacitor stays at 4 pF.
 
 Full scale from the first cut
    With the first-cut buffer gain of 1.90 the channel gave 319.7 mV at tt for a 300 mV input, short of the
@@ -95,8 +112,9 @@ Trim switch on-resistance
    The first trim switches were standard-threshold transmission gates. Swept alone at ss_0C_1v70 with
    1 uA through them, a 10/20 um gate measured 0.7 to 2.4 kohm and a 4/8 um gate 1.8 to 7 kohm between
    0.85 and 1.15 V, comparable to the R/6 segments that they short and strongly signal dependent. The
-   switches are now low-threshold pairs (``trim_switch``, 20/40 um in the shaping strings). The ``switch``
-   testbench measures the on-resistance over 0.9 to 1.09 V, and INL at ss_0C_1v70 fell from 0.25% to 0.16%
+   switches are now low-threshold pairs (``trim_switch``, 20/40 um in the shaping strings). The ``inl``
+   testbench also sweeps a spare switch over 0.9 to 1.09 V, and a goal holds its on-resistance spread to
+   115 ohm. INL at ss_0C_1v70 fell from 0.25% to 0.16%
    (``inl`` bench, schematic).
 
 Trim lines
