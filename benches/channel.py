@@ -2,10 +2,11 @@
 
 import os
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from shaper_measure import read_wrdata
+from shaper_measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 NEVER = 1.0
@@ -63,3 +64,12 @@ def simulate(stimulus, name):
     if result.returncode != 0 or failed:
         raise SimulationError(f"ngspice failed in {run_dir}, see run.log")
     return read_wrdata(run_dir / "waves.txt", [f"v({node})" for node in stimulus.save])
+
+
+def run_bench(main):
+    """Run a testbench's main, and exit non-zero with the reason when a run or a measurement fails."""
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

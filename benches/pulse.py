@@ -1,9 +1,7 @@
 """Trim search at one corner: the full-scale pulse through the whole channel at each code."""
 
-import sys
-
-from channel import SimulationError, Stimulus, simulate
-from shaper_measure import MeasureError, choose_trim, measure_pulse
+from channel import Stimulus, run_bench, simulate
+from shaper_measure import choose_trim, measure_pulse
 
 PULSE_START = 5.5e-6
 FULL_SCALE_INPUT = 0.3
@@ -33,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    run_bench(main)

@@ -1,12 +1,11 @@
 """Wake-up from en rising: baseline and test pulses against the settled channel."""
 
 import os
-import sys
 
 import numpy as np
 
-from channel import SimulationError, Stimulus, simulate
-from shaper_measure import MeasureError, check_ready, measure_pulse, rising_edge, wakeup_us
+from channel import Stimulus, run_bench, simulate
+from shaper_measure import check_ready, measure_pulse, rising_edge, wakeup_us
 
 EN_RISE = 0.1e-6
 EN_EDGE = 2e-9
@@ -52,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    run_bench(main)

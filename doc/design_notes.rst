@@ -52,7 +52,9 @@ Pull-up drain conductance
    A 0.18 um pull-up passed vdd to out at -46 dB at 1 MHz (ff_70C_1v90). At 0.5 um it is -74 dB.
 
 Tail headroom at ss_0C_1v70
-   A 32/2 tail lost 25% of its current for lack of headroom. It is now eight 8/1 units.
+   A single 32/2 tail lost 25% of its current for lack of headroom. It became eight 8/1 units, and with
+   the 2 um bias units it is now 32/2 in eight fingers, with 0.28 V across it at ss_0C_1v70, which is
+   tight.
 
 Cascode gate bias
    The nfet cascode gates were first biased from a pfet source, which coupled vdd into them. Fed from ib
