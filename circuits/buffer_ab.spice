@@ -78,7 +78,7 @@ xr1_18 r1_17 r1_18 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr1_19 r1_18 r1_19 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr1_20 r1_19 vbl vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 
-xr2_01 out r2_1 vss sky130_fd_pr__res_high_po w=2.82 l=1.5 $ r2 = 22 units, gain 2.10 from the chain's 320 mV at tt
+xr2_01 out r2_1 vss sky130_fd_pr__res_high_po w=2.82 l=1.5 $ r2 = 23 units, gain 2.15, centres full scale between ss and ff
 xr2_02 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_03 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_04 r2_3 r2_4 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
@@ -99,7 +99,8 @@ xr2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_19 r2_18 r2_19 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_20 r2_19 r2_20 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_21 r2_20 r2_21 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
-xr2_22 r2_21 fb vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_22 r2_21 r2_22 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_23 r2_22 fb vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 
 * hold
 xh out pd vbl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties out to vbl

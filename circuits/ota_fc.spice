@@ -3,43 +3,50 @@
 * bias
 xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA reference
 xbias_sink_p bias_p ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, fast pbias wake
-xbias_diode_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=19.8 l=1 ad=5.74 as=5.74 pd=40.18 ps=40.18 $ sets 80 uA sources
-xbias_sink_pc casc_p ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
-xbias_diode_pc casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, 0.3 V source headroom
-xbias_source_nc casc_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5 uA
-xbias_diode_nc casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, 0.3 V sink headroom
+xbias_diode_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20.2 l=2 ad=5.86 as=5.86 pd=40.98 ps=40.98 $ sets 80 uA sources
+xbias_source_nc casc_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.7 uA
+xbias_diode_nc casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, 0.35 V sink headroom
 cw_bias_p bias_p vss 10f $ wire
-cw_casc_p casc_p vss 10f $ wire
 cw_casc_n casc_n vss 10f $ wire
 
+* pmos cascode gate
+* The cascode gate is referred to vss, so the fold nodes stay still when vdd moves. A gate that
+* followed vdd put the ripple on the drains of the input pair, and the overlap of the input device
+* coupled it into the Sallen-Key input node (-39 dB from vdd to out at 1 MHz at ss_0C_1v70).
+xbias_source_pc casc_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.7 uA
+xbias_res_pc casc_p vss vss sky130_fd_pr__res_high_po w=1 l=208 $ 68 k, fold 0.35 V below vdd at ss
+cw_casc_p casc_p vss 10f $ wire
+
 * input pair and tail
-xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 112 uA
-xpair_p fold_mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
-xpair_n fold_out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 124 uA
+xpair_p fold_mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for gm and 1/f
+xpair_n fold_out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for gm and 1/f
 cw_tail tail vss 10f $ wire
 
 * folded cascode
-xsource_mirror fold_mirror bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 uA, low 1/f
-xsource_out fold_out bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 uA, low 1/f
-xcasc_p_mirror mirror casc_p fold_mirror vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short, fold pole high
-xcasc_p_out out casc_p fold_out vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short, fold pole high
+* The pmos cascodes sit in their own wells tied to their sources, so vdd reaches the fold nodes
+* neither through body effect nor through a drain junction on out.
+xsource_mirror fold_mirror bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 uA, low gm and 1/f
+xsource_out fold_out bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 uA, low gm and 1/f
+xcasc_p_mirror mirror casc_p fold_mirror fold_mirror sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short, fold pole high
+xcasc_p_out out casc_p fold_out fold_out sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short, fold pole high
 xcasc_n_mirror mirror casc_n sink_mirror vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches output cascode
 xcasc_n_out out casc_n sink_out vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short, low drain load
-xsink_mirror sink_mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 25 uA, low 1/f
-xsink_out sink_out mirror vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 25 uA, low 1/f
-cw_fold_mirror fold_mirror vss 10f $ wire
-cw_fold_out fold_out vss 10f $ wire
+xsink_mirror sink_mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 18 uA, low gm against noise
+xsink_out sink_out mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 18 uA, low gm against noise
+cw_fold_mirror fold_mirror vss 25f $ wire and cascode well
+cw_fold_out fold_out vss 25f $ wire and cascode well
 cw_mirror mirror vss 10f $ wire
 
 * output load
-* C21 returns to a 9 kohm node, so above a few MHz the follower sees little capacitance and needs its own.
+* C21 returns to a 4.6 kohm node, so above a few MHz the follower sees little capacitance and needs its own.
 xload vss out sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, crossover 80 MHz
 cw_out out vss 20f $ wire
 
 * power-down
+* casc_p needs no switch, because its resistor pulls it to vss once the sources are off.
 xoff_ib ib pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_casc_n casc_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_bias_p bias_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoff_casc_p casc_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

@@ -1,30 +1,27 @@
 .subckt sallen_key vdd vss vbl lp sk ib hold hold_b t0 t0_b t1 t1_b
 
 * r21 string from the driven end
-xr212 lp r21_a vss sky130_fd_pr__res_high_po w=1 l=17.73  $ r/3 segment, t1
-xr211 r21_a r21_b vss sky130_fd_pr__res_high_po w=1 l=8.28  $ r/6 segment, t0
-xr210 r21_b mid vss sky130_fd_pr__res_high_po w=1 l=41.36  $ 0.75 r of 18.4 k
+* R21 = R22 = 9.2 k at m = 1 with C21 = 3.5 pF and C22 = 1.84 pF keeps the time constants at half the
+* impedance, which halves the resistor noise power and the ripple that the follower input couples in.
+xr212 lp r21_a vss sky130_fd_pr__res_high_po w=2 l=17.67  $ r/3 segment, t1
+xr211 r21_a r21_b vss sky130_fd_pr__res_high_po w=2 l=8.22  $ r/6 segment, t0
+xr210 r21_b mid vss sky130_fd_pr__res_high_po w=2 l=41.32  $ 0.75 r of 9.2 k
 
 * r22 string from the middle node, so no switch loads the follower input
-xr222 mid r22_a vss sky130_fd_pr__res_high_po w=1 l=17.73
-xr221 r22_a r22_b vss sky130_fd_pr__res_high_po w=1 l=8.28
-xr220 r22_b skin vss sky130_fd_pr__res_high_po w=1 l=41.36
-xc21 mid sk sky130_fd_pr__cap_mim_m3_1 w=29.41 l=29.41  $ 1.75 pF feedback
-xc22 skin vss sky130_fd_pr__cap_mim_m3_1 w=20.14 l=20.14  $ 0.82 pF, 0.92 pF with the node's parasitics
+xr222 mid r22_a vss sky130_fd_pr__res_high_po w=2 l=17.67
+xr221 r22_a r22_b vss sky130_fd_pr__res_high_po w=2 l=8.22
+xr220 r22_b skin vss sky130_fd_pr__res_high_po w=2 l=41.32
+xc21 mid sk sky130_fd_pr__cap_mim_m3_1 w=41.65 l=41.65  $ 3.5 pF feedback
+xc22 skin vss sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9  $ 1.57 pF, 1.84 pF with the follower input
 
 * trim switches, r21 at the driven end
-* Each pfet sits in its own well tied to its outer terminal. A well on vdd put
-* supply ripple into the strings, -44 dB from vdd to sk at 1 MHz at ss_0C_1v70.
-xn211 lp t1_b r21_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp211 lp t1 r21_a lp sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn210 r21_a t0_b r21_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp210 r21_a t0 r21_b r21_a sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xs21_t1 lp r21_a t1_b t1 vss trim_switch w=10
+xs21_t0 r21_a r21_b t0_b t0 vss trim_switch w=10
 
-* r22 switches sit on a swinging node, so they are kept small to hold the vdd junction off mid
-xn221 mid t1_b r22_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ on-resistance change under 115 ohm
-xp221 mid t1 r22_a mid sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn220 r22_a t0_b r22_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp220 r22_a t0 r22_b r22_a sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* r22 switches from the middle node, on-resistance spread under 115 ohm over the swing
+* Both strings take 10 um switches. At 20 um the capacitance on mid cost 7 dB of rejection at ss_0C_1v70.
+xs22_t1 mid r22_a t1_b t1 vss trim_switch w=10
+xs22_t0 r22_a r22_b t0_b t0 vss trim_switch w=10
 
 * follower
 xamp vdd vss skin sk drive ib hold hold_b ota_fc

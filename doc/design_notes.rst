@@ -31,6 +31,28 @@ Follower phase margin
    With 0.5 pF of output capacitance the Sallen-Key follower reached only 56 degrees at 1.15 V. It now has
    0.8 pF to vss and at least 62 degrees.
 
+Follower supply rejection
+   The follower's pfet cascode gate was a diode on vdd, so both folding nodes carried about 93% of the
+   supply ripple, and the input devices' overlap capacitance coupled it into the Sallen-Key input
+   (54 nA/V at 1 MHz). That was the main path from vdd to out. The cascode gate is now fed by a 3.7 uA
+   source into a 68 kohm res_high_po to vss, and the pfet cascodes sit in wells tied to their sources,
+   which took vdd to sk from -50 to -60 dB at 1 MHz (ss_0C_1v70).
+
+Follower folding current
+   The first rebalance left 2.8 uA in each folding branch at ss_0C_1v70, because the pfet mirror came out
+   6% low and the tail ran high. Phase margin fell to 49 degrees and rejection to 41 dB. The sources and
+   tail were resized for about 20 uA at tt and 13 uA at ss.
+
+Follower sinks near triode
+   After the cascode bias current was cut, the sinks had 1 mV above saturation at ff_70C_1v90. A 9 um
+   cascode bias diode gives about 0.12 V at every corner.
+
+Sallen-Key impedance
+   R21 and R22 were halved to 9.2 kohm and the capacitors doubled, which lowered the stage's share of the
+   output noise from 229 to 169 uV. The wider follower pair then added input capacitance to C22 and lowered
+   Q, and full scale fell 2.8% at tt. The C22 capacitor was cut to 1.57 pF, for 1.84 pF with the follower
+   input.
+
 Output buffer
 -------------
 
@@ -81,7 +103,9 @@ Compensation capacitor and slewing
 
 Full scale from the first cut
    With the first-cut buffer gain of 1.90 the channel gave 319.7 mV at tt for a 300 mV input, short of the
-   332.5 mV bound. The gain was set to 2.10 (R2 of 22 units against R1 of 20), which gives 350 mV.
+   332.5 mV bound. The gain was set to 2.10 (R2 of 22 units against R1 of 20). After the Sallen-Key rework
+   the full scale was 319 mV at ss_0C_1v70, 4 mV above the 315 mV bound, so the gain is now 2.15 (23
+   units), which gives 351 mV at tt, 325 mV at ss_0C_1v70 and 379 mV at ff_70C_1v90.
 
 Bias
 ----
@@ -114,10 +138,17 @@ Trim switch on-resistance
    The first trim switches were standard-threshold transmission gates. Swept alone at ss_0C_1v70 with
    1 uA through them, a 10/20 um gate measured 0.7 to 2.4 kohm and a 4/8 um gate 1.8 to 7 kohm between
    0.85 and 1.15 V, comparable to the R/6 segments that they short and strongly signal dependent. The
-   switches are now low-threshold pairs (``trim_switch``, 20/40 um in the shaping strings). The ``inl``
+   switches are now low-threshold pairs (``trim_switch``). The ``inl``
    testbench also sweeps a spare switch over 0.9 to 1.09 V, and a goal holds its on-resistance spread to
    115 ohm. INL at ss_0C_1v70 fell from 0.25% to 0.16%
    (``inl`` bench, schematic).
+
+Trim switches on the amplifier outputs
+   With the 20/40 um low-threshold switches at the output end of the pole-zero and first-order strings,
+   the phase margins at ss_0C_1v70 fell from 59 and 61 degrees to 47 and 48 degrees. The segments and
+   their switches moved to the virtual-ground end, where the swing is a few mV, and the margins are back at
+   61 and 66 degrees. In the Sallen-Key strings 20 um switches on the middle node cost 7 dB of rejection at
+   ss_0C_1v70, so those strings take 10 um switches (87 ohm of spread over the swing).
 
 Trim lines
    A high trim line is vdd through an inverter, and its ripple reached the strings through the switch
