@@ -5,7 +5,7 @@ peak-height linearity at out, ten amplitudes from 3 to 300 mV, hold released by 
 * a spare trim switch of the Sallen-Key strings, swept alone over the swing of its node
 vswitch switch_outer 0 0.9
 iswitch switch_inner 0 dc 10u
-xswitch switch_outer switch_inner vdd 0 0 trim_switch w=10
+xswitch switch_outer switch_inner vdd 0 0 trim_switch w=14
 .control
 let amplitudes = (3 + 33*vector(10))*1e-3
 let index = 0

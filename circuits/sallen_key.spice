@@ -15,13 +15,14 @@ xc21 mid sk sky130_fd_pr__cap_mim_m3_1 w=41.65 l=41.65  $ 3.5 pF feedback
 xc22 skin vss sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9  $ 1.57 pF, 1.84 pF with the follower input
 
 * trim switches, r21 at the driven end
-xs21_t1 lp r21_a t1_b t1 vss trim_switch w=10
-xs21_t0 r21_a r21_b t0_b t0 vss trim_switch w=10
+xs21_t1 lp r21_a t1_b t1 vss trim_switch w=14
+xs21_t0 r21_a r21_b t0_b t0 vss trim_switch w=14
 
 * r22 switches from the middle node, on-resistance spread under 115 ohm over the swing
-* Both strings take 10 um switches. At 20 um the capacitance on mid cost 7 dB of rejection at ss_0C_1v70.
-xs22_t1 mid r22_a t1_b t1 vss trim_switch w=10
-xs22_t0 r22_a r22_b t0_b t0 vss trim_switch w=10
+* Both strings take 14 um switches, 102 ohm of spread at tt_25C_1v80, the worst corner. At 20 um
+* the capacitance on mid cost 7 dB of rejection at ss_0C_1v70.
+xs22_t1 mid r22_a t1_b t1 vss trim_switch w=14
+xs22_t0 r22_a r22_b t0_b t0 vss trim_switch w=14
 
 * follower
 xamp vdd vss skin sk drive ib hold hold_b ota_fc

@@ -138,17 +138,18 @@ Trim switch on-resistance
    The first trim switches were standard-threshold transmission gates. Swept alone at ss_0C_1v70 with
    1 uA through them, a 10/20 um gate measured 0.7 to 2.4 kohm and a 4/8 um gate 1.8 to 7 kohm between
    0.85 and 1.15 V, comparable to the R/6 segments that they short and strongly signal dependent. The
-   switches are now low-threshold pairs (``trim_switch``). The ``inl``
-   testbench also sweeps a spare switch over 0.9 to 1.09 V, and a goal holds its on-resistance spread to
-   115 ohm. INL at ss_0C_1v70 fell from 0.25% to 0.16%
-   (``inl`` bench, schematic).
+   switches are now low-threshold pairs (``trim_switch``), and INL at ss_0C_1v70 fell from 0.25% to 0.16%
+   at that stage (``inl`` bench, schematic). The ``inl`` testbench also sweeps a spare Sallen-Key switch
+   over 0.9 to 1.09 V, and a row of the project's own configuration holds its on-resistance spread to
+   115 ohm.
 
 Trim switches on the amplifier outputs
    With the 20/40 um low-threshold switches at the output end of the pole-zero and first-order strings,
    the phase margins at ss_0C_1v70 fell from 59 and 61 degrees to 47 and 48 degrees. The segments and
    their switches moved to the virtual-ground end, where the swing is a few mV, and the margins are back at
    61 and 66 degrees. In the Sallen-Key strings 20 um switches on the middle node cost 7 dB of rejection at
-   ss_0C_1v70, so those strings take 10 um switches (87 ohm of spread over the swing).
+   ss_0C_1v70, and 10 um switches spread by 143 ohm over the swing at tt_25C_1v80, where the spread is
+   largest. Those strings take 14 um switches (102 ohm).
 
 Trim lines
    A high trim line is vdd through an inverter, and its ripple reached the strings through the switch

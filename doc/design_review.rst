@@ -98,8 +98,8 @@ limit was eased. The last column names the testbench or run that covers each fin
      - minor
      - C22 counts 0.1 pF of node parasitics. The R22 switches are placed at the middle node, away from the
        follower input, and are low-threshold pairs. The extracted core is still to be judged.
-     - ``inl``: on-resistance spread of a spare switch over 0.9 to 1.09 V, a goal of 115 ohm; the
-       extracted core is pending
+     - ``inl``: on-resistance spread of a spare switch over 0.9 to 1.09 V, held to 115 ohm by the
+       project's own row ``switch_ron_spread``; the extracted core is pending
    * - R13
      - The power total was misadded, and the beta multiplier's currents rise 27 to 55% at ff_70C_1v90.
      - minor
