@@ -14,17 +14,22 @@ PULSE_START = 5.5e-6
 
 
 def main(run_dir, png):
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, (full, tail) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     for code in ("00", "01", "10", "11"):
         waves = read_wrdata(Path(run_dir) / f"code{code}" / "waves.txt", ["v(in)", "v(out)", "v(ready)"])
         time = (waves["time"] - PULSE_START) * 1e9
-        axes.plot(time, (waves["v(out)"] - 0.9) * 1e3, label=f"out, code {code}")
-    axes.plot(time, (waves["v(in)"] - 0.9) * 1e3, "k--", linewidth=0.8, label="in")
-    axes.set_xlim(-100, 1500)
-    axes.set_xlabel("time from the input edge (ns)")
-    axes.set_ylabel("above 0.9 V (mV)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+        for axes in (full, tail):
+            axes.plot(time, (waves["v(out)"] - 0.9) * 1e3, label=f"out, code {code}")
+    full.plot(time, (waves["v(in)"] - 0.9) * 1e3, "k--", linewidth=0.8, label="in")
+    full.set_ylim(-20, 420)
+    full.set_ylabel("above 0.9 V (mV)")
+    full.legend(fontsize=8)
+    tail.set_ylim(-5, 5)
+    tail.set_ylabel("tail (mV)")
+    tail.set_xlim(-100, 1500)
+    tail.set_xlabel("time from the input edge (ns)")
+    for axes in (full, tail):
+        axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(png)
 
