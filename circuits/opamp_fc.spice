@@ -2,8 +2,10 @@
 
 * bias
 xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA reference
-xbias_sink_p bias_p ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, fast pbias wake
-xbias_diode_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58 $ sets 95 uA sources
+* Sink bias_p hard. The load turns on as bias_p falls while stage1 is still low, so out runs to vdd at wake,
+* and a slow fall stretches that spike into a baseline error after the filter.
+xbias_sink_p bias_p ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, fast pbias wake
+xbias_diode_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=24.75 l=1 ad=7.18 as=7.18 pd=50.08 ps=50.08 $ sets 95 uA sources
 xbias_sink_pc casc_p ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 xbias_diode_pc casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, 0.3 V source headroom
 xbias_source_nc casc_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5 uA
@@ -33,13 +35,13 @@ cw_mirror mirror vss 10f $ wire
 cw_stage1 stage1 vss 10f $ wire
 
 * class-a output stage
-xdriver out stage1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.3 mS at 100 uA
-xload out bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 100 uA source
+xdriver out stage1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 mS at 150 uA, output pole
+xload out bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 150 uA source
 
 * cascode compensation
 * Both capacitors return to vss or to the cascode source, never to a vdd-referred node, to keep vdd off the output.
 * xdamp slows the inner loop through xcasc_n_out, which otherwise peaks near 600 MHz and closes the outer loop a second time.
-xcomp out sink_out sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, crossover 150 MHz
+xcomp out sink_out sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.62 pF, crossover 160 MHz
 xdamp vss stage1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, inner loop damping
 cw_out out vss 20f $ wire
 

@@ -31,6 +31,21 @@ Follower phase margin
    With 0.5 pF of output capacitance the Sallen-Key follower reached only 56 degrees at 1.15 V. It now has
    0.8 pF to vss and at least 62 degrees.
 
+First-order loop gain after the Sallen-Key rework
+   With R21 halved to 9.2 kohm, the first-order stage's loop gain at 2 MHz fell to 28.1 at ss_0C_1v70,
+   under the 30 that keeps the chain's gain from moving with the trim code. A smaller compensation
+   capacitor alone (0.65 pF) raised it to 34 but cut the phase margin to about 50 degrees, because the
+   output pole set the margin, and more tail current raised the crossover without moving that pole. The
+   output stage is now 1.5 times stronger (30/0.5 driver, 120/1 load, 150 uA) with 0.62 pF, which gives
+   at least 36.3 and 62 degrees at every corner, for 0.24 mW more at tt.
+
+Class-A outputs at release
+   When hold releases, each class-A load turns on as its pfet bias falls while the first-stage output is
+   still low, so the output spikes towards vdd. With the larger load the spike reached out as a 5.7 mV
+   baseline error at ss_0C_1v70, and wake-up grew from 3.6 to 4.6 us. The pfet bias is now sunk with
+   30 uA instead of 20 uA, which leaves -0.25 mV. The spike itself remains: out dips to about 0.26 V at
+   release, 1.5 us before ready rises.
+
 Follower supply rejection
    The follower's pfet cascode gate was a diode on vdd, so both folding nodes carried about 93% of the
    supply ripple, and the input devices' overlap capacitance coupled it into the Sallen-Key input
