@@ -1,8 +1,8 @@
 from .errors import MeasureError
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent
-from .pulse import PulseFigures, measure_pulse
+from .pulse import PulseFigures, measure_pulse, rising_edge
 from .trim import TrimChoice, choose_trim
-from .wakeup import ReadyCheck, check_ready, rising_edge, wakeup_us
+from .wakeup import ReadyCheck, check_ready, wakeup_us
 from .wrdata import read_wrdata
 
 __all__ = [

@@ -77,14 +77,8 @@ def measure_pulse(time, v_in, v_out, start, stop=None, baseline_window=None,
     step = float(np.max(input_rise))
     if step < min_input:
         raise MeasureError(f"no input pulse after {start:.6g} s (largest rise {step * 1e3:.3g} mV)")
-    first = int(np.flatnonzero(during)[0])
-    crossing = first + int(np.argmax(input_rise >= step / 2))
-    if crossing == 0:
-        raise MeasureError("input is already above half its step at the first sample")
-    level = input_baseline + step / 2
-    t0, t1 = time[crossing - 1], time[crossing]
-    y0, y1 = v_in[crossing - 1], v_in[crossing]
-    input_half_time = float(t1 if y1 == y0 else t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+    first = max(int(np.flatnonzero(during)[0]) - 1, 0)
+    input_half_time = rising_edge(time[first:], v_in[first:], input_baseline + step / 2)
 
     search = (time >= input_half_time) & (time <= stop)
     indices = np.flatnonzero(search)
@@ -118,3 +112,16 @@ def measure_pulse(time, v_in, v_out, start, stop=None, baseline_window=None,
         peaking_ns=float((peak_time - input_half_time) * 1e9),
         tail_pct=100.0 * tail / float(peak_height),
     )
+
+
+def rising_edge(time, wave, level):
+    """Time of the first rising crossing of level, interpolated between samples."""
+    time, (wave,) = _as_waveforms(time, wave)
+    above = wave >= level
+    if above[0]:
+        raise MeasureError(f"the wave starts at or above {level:.4g}")
+    if not np.any(above):
+        raise MeasureError(f"the wave never rises through {level:.4g}")
+    index = int(np.argmax(above))
+    t0, t1, y0, y1 = time[index - 1], time[index], wave[index - 1], wave[index]
+    return float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))

@@ -98,15 +98,3 @@ def check_ready(ready_rise, pulses, settled_peak, time, out, settled_baseline, m
                            f"{baseline_error * 1e3:+.2f} mV")
     return ReadyCheck(pulse_start=float(start), peak_error_pct=peak_error, baseline_error_mv=baseline_error * 1e3)
 
-
-def rising_edge(time, wave, level):
-    """Time of the first rising crossing of level, interpolated between samples."""
-    time, (wave,) = _as_waveforms(time, wave)
-    above = wave >= level
-    if above[0]:
-        raise MeasureError(f"the wave starts at or above {level:.4g}")
-    if not np.any(above):
-        raise MeasureError(f"the wave never rises through {level:.4g}")
-    index = int(np.argmax(above))
-    t0, t1, y0, y1 = time[index - 1], time[index], wave[index - 1], wave[index]
-    return float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
