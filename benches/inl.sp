@@ -3,6 +3,7 @@ peak-height linearity at out, ten amplitudes from 3 to 300 mV, hold released by 
 .include benches/released.spice
 
 * a spare trim switch of the Sallen-Key strings, swept alone over the swing of its node
+* its width must follow the switches in circuits/sallen_key.spice (14 um)
 vswitch switch_outer 0 0.9
 iswitch switch_inner 0 dc 10u
 xswitch switch_outer switch_inner vdd 0 0 trim_switch w=14

@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each failure met while designing the channel is kept here with its cause and its fix. Figures are from
-schematic simulations in ngspice, at the corner named.
+Each failure met while designing the channel is kept here with its cause and its fix. Every figure is
+from a schematic simulation in ngspice at the corner named. Channel figures come from the project's
+testbenches under ``signoff sim`` (psrr, noise, stability, pulse, inl, wakeup), and figures of one block
+come from that block's own test deck with an ideal 10 uA bias source, where the note says the block was
+run alone.
 
 Amplifiers
 ----------
