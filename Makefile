@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_25C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl pulse corners test signoff pytest clean
+.PHONY: all setup rtl gds plots pulse corners test signoff pytest clean
 
 all: pulse
 
@@ -19,19 +20,30 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# drawn core, and its picture for the readme
+gds: build/gds/shaper_core.gds
+
+build/gds/shaper_core.gds: layout/shaper_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/shaper_core.py $@
+
+plots: doc/layout_shaper_core.png
+
+doc/layout_shaper_core.png: build/gds/shaper_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
 # full-scale pulse at one corner, with its plot
-pulse: setup rtl
+pulse: setup rtl gds
 	signoff sim signoff/shaper.toml pulse --corner $(CORNER)
 	PYTHONPATH=. $(PYTHON) benches/plot_pulse.py build/signoff/shaper.sim.pulse/spec/pulse/$(CORNER) doc/pulse_$(CORNER).png
 
-# every testbench at every corner, rows limited to fewer corners included
-corners: setup rtl
-	signoff sim signoff/shaper.toml pulse inl psrr noise wakeup power stability startup --samples 0 \
-		--corner tt_25C_1v80,ss_0C_1v70,ff_70C_1v90 --out build/corners
+# every testbench at every corner, recorded in doc/corners.md
+corners: setup rtl gds
+	PYTHONPATH=. $(PYTHON) benches/record_corners.py
 
 test: signoff pytest
 
-signoff: setup rtl
+signoff: setup rtl gds
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pytest: setup

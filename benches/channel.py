@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from shaper_measure import MeasureError, read_wrdata
+from shaper_measure import MeasureError, count_capacitors, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 NEVER = 1.0
@@ -69,7 +69,9 @@ def simulate(stimulus, name):
 def run_bench(main):
     """Run a testbench's main, and exit non-zero with the reason when a run or a measurement fails."""
     try:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        print(f"core_caps = {count_capacitors(netlist, 'shaper_core')}")
         main()
-    except (SimulationError, MeasureError) as error:
+    except (SimulationError, MeasureError, OSError) as error:
         print(f"error: {error}")
         sys.exit(1)

@@ -1,9 +1,5 @@
 * whole channel with its sequencer, every input through a source impedance
 * needs the parameters code, en_rise, en_fall, pulse_start and pulse_amp, and the model card sequencer_logic
-.include circuits/pz_stage.spice
-.include circuits/lpf1.spice
-.include circuits/sallen_key.spice
-.include circuits/shaper_core.spice
 .include circuits/shaper_analog.spice
 .include circuits/sequencer_io.spice
 .include circuits/shaper.spice

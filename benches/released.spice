@@ -1,9 +1,5 @@
 * channel enabled with hold released by a source, for the ac, noise and linearity testbenches
 * needs the parameters vdd_ac, in_ac, in_amp and in_delay
-.include circuits/pz_stage.spice
-.include circuits/lpf1.spice
-.include circuits/sallen_key.spice
-.include circuits/shaper_core.spice
 .include circuits/shaper_analog.spice
 
 vsup vdd 0 dc {vdd} ac {vdd_ac}

@@ -2,6 +2,13 @@ loop gain and phase margin of every feedback amplifier in place, Tian's two-inje
 .param in_ac=0 vdd_ac=0 in_amp=0 in_delay=100n
 .include benches/released.spice
 
+* voltage injection across each drawn stage's loop resistor, which holds no source of its own
+* Each stage brings its drive net out as a port, so the probe names hold in the schematic and in the
+* flat extracted core.
+vprobe_pz xdut.xcore.pz_drive xdut.xcore.pz dc 0 ac 0
+vprobe_lpf xdut.xcore.lp_drive xdut.xcore.lp dc 0 ac 0
+vprobe_sk xdut.xcore.sk_drive xdut.sk dc 0 ac 0
+
 * current injection at the loaded side of each loop probe
 iinject_pz 0 xdut.xcore.pz dc 0 ac 0
 iinject_lpf 0 xdut.xcore.lp dc 0 ac 0
@@ -23,14 +30,14 @@ if (op_current_ma < 0.7) | (abs(op_iref_ua) < 2.5) | (abs(op_offset_mv) > 100)
 end
 
 * pz loop
-alter @v.xdut.xcore.xpz.vloop[acmag]=1
+alter vprobe_pz acmag=1
 ac dec 40 1k 1g
-let tv = -v(xdut.xcore.xpz.drive)/v(xdut.xcore.pz)
-alter @v.xdut.xcore.xpz.vloop[acmag]=0
+let tv = -v(xdut.xcore.pz_drive)/v(xdut.xcore.pz)
+alter vprobe_pz acmag=0
 alter iinject_pz acmag=1
 ac dec 40 1k 1g
 alter iinject_pz acmag=0
-let ia = i(v.xdut.xcore.xpz.vloop)
+let ia = i(vprobe_pz)
 let ti = -ia/(1+ia)
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(loop)
@@ -50,14 +57,14 @@ let pm_pz_deg = 180 + min(phase_pz, phase_last_pz)
 echo "pm_pz_deg = $&pm_pz_deg"
 
 * lpf loop
-alter @v.xdut.xcore.xlp.vloop[acmag]=1
+alter vprobe_lpf acmag=1
 ac dec 40 1k 1g
-let tv = -v(xdut.xcore.xlp.drive)/v(xdut.xcore.lp)
-alter @v.xdut.xcore.xlp.vloop[acmag]=0
+let tv = -v(xdut.xcore.lp_drive)/v(xdut.xcore.lp)
+alter vprobe_lpf acmag=0
 alter iinject_lpf acmag=1
 ac dec 40 1k 1g
 alter iinject_lpf acmag=0
-let ia = i(v.xdut.xcore.xlp.vloop)
+let ia = i(vprobe_lpf)
 let ti = -ia/(1+ia)
 let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let loop_db = db(loop)
@@ -77,14 +84,14 @@ let pm_lpf_deg = 180 + min(phase_lpf, phase_last_lpf)
 echo "pm_lpf_deg = $&pm_lpf_deg"
 
 * sk loop
-alter @v.xdut.xcore.xsk.vloop[acmag]=1
+alter vprobe_sk acmag=1
 ac dec 40 1k 1g
-let tv = -v(xdut.xcore.xsk.drive)/v(xdut.sk)
-alter @v.xdut.xcore.xsk.vloop[acmag]=0
+let tv = -v(xdut.xcore.sk_drive)/v(xdut.sk)
+alter vprobe_sk acmag=0
 alter iinject_sk acmag=1
 ac dec 40 1k 1g
 alter iinject_sk acmag=0
-let ia = i(v.xdut.xcore.xsk.vloop)
+let ia = i(vprobe_sk)
 let ti = -ia/(1+ia)
 let loop = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
 let loop_db = db(loop)

@@ -1,8 +1,4 @@
 start-up of the bias reference, slow supply ramp with en high against en rising on a settled supply
-.include circuits/pz_stage.spice
-.include circuits/lpf1.spice
-.include circuits/sallen_key.spice
-.include circuits/shaper_core.spice
 .include circuits/shaper_analog.spice
 
 .param ramp=100u en_start=0 en_ramp=100u

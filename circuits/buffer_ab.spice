@@ -15,23 +15,23 @@ xcbp vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ quiet cascode gate
 xt tail ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 units, 80 ua
 xin1 f1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
 xin2 f2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
-xf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=6 ad=11.74 as=15.66 pd=82.74 ps=110.3 $ 6 units, 60 ua
-xf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=6 ad=11.74 as=15.66 pd=82.74 ps=110.3 $ 6 units, 60 ua
+xf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=12 ad=23.49 as=27.41 pd=165.5 ps=193.1 $ 12 units, 120 ua
+xf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=12 ad=23.49 as=27.41 pd=165.5 ps=193.1 $ 12 units, 120 ua
 xc1 a1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
 xc2 gp vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
 xc3 a1 vbl s1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches xc4
 xc4 gp vbl s2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, quiet s2
-xm1 s1 a1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ long against 1/f
-xm2 s2 a1 vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ long against 1/f
+xm1 s1 a1 vss vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=3 ad=16.24 as=16.24 pd=113.2 ps=113.2 $ 80 ua, long against 1/f
+xm2 s2 a1 vss vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=3 ad=16.24 as=16.24 pd=113.2 ps=113.2 $ 80 ua, long against 1/f
 c1 gp vss 20f $ wire
 c2 fb vss 10f $ wire
 
 * compensation
 * Only the nmos cascode source takes the capacitor. The pmos side (f2) follows vdd and would inject
 * the supply ripple through the capacitor into gp, which cost 25 dB of rejection at 1 MHz.
-* The capacitor slews at the 20 uA mirror branch over its value. At 8 pF the output noise fell by
-* 50 uV, but a 300 mV input reached out at 290 mV instead of 346 mV (tt_25C_1v80).
-xcc2 out s2 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf, 5 v/us slew
+* The capacitor slews at the 80 uA mirror branch over its value, which must stay above twice the
+* steepest rise of a full-scale pulse at out (6.5 v/us) at every corner.
+xcc2 out s2 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf, 19 v/us slew at tt
 * Without the snubber the loop through the compensation capacitor and gp rings near 90 MHz
 * and the whole loop oscillates there, though its gain crosses 0 dB at 10 MHz with 100 degrees.
 xcsn gp sn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ snubber to vdd

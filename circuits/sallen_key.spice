@@ -1,18 +1,46 @@
-.subckt sallen_key vdd vss vbl lp sk ib hold hold_b t0 t0_b t1 t1_b
+.subckt sallen_key vdd vss vbl lp sk drive ib hold hold_b t0 t0_b t1 t1_b
 
-* r21 string from the driven end
+* r21 and r22 in equal units of r/12, interdigitated in one row (ABBA repeated)
 * R21 = R22 = 9.2 k at m = 1 with C21 = 3.5 pF and C22 = 1.84 pF keeps the time constants at half the
 * impedance, which halves the resistor noise power and the ripple that the follower input couples in.
-xr212 lp r21_a vss sky130_fd_pr__res_high_po w=2 l=17.67  $ r/3 segment, t1
-xr211 r21_a r21_b vss sky130_fd_pr__res_high_po w=2 l=8.22  $ r/6 segment, t0
-xr210 r21_b mid vss sky130_fd_pr__res_high_po w=2 l=41.32  $ 0.75 r of 9.2 k
+* r21 from the driven end: t1 segment 1-4, t0 segment 5-6, base 7-15
+xr21_1 lp r21_1 vss sky130_fd_pr__res_high_po w=2 l=3.47  $ 750 ohm at tt 25 C
+xr21_2 r21_1 r21_2 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_3 r21_2 r21_3 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_4 r21_3 r21_a vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_5 r21_a r21_5 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_6 r21_5 r21_b vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_7 r21_b r21_7 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_8 r21_7 r21_8 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_9 r21_8 r21_9 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_10 r21_9 r21_10 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_11 r21_10 r21_11 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_12 r21_11 r21_12 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_13 r21_12 r21_13 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_14 r21_13 r21_14 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_15 r21_14 mid vss sky130_fd_pr__res_high_po w=2 l=3.47
 
-* r22 string from the middle node, so no switch loads the follower input
-xr222 mid r22_a vss sky130_fd_pr__res_high_po w=2 l=17.67
-xr221 r22_a r22_b vss sky130_fd_pr__res_high_po w=2 l=8.22
-xr220 r22_b skin vss sky130_fd_pr__res_high_po w=2 l=41.32
-xc21 mid sk sky130_fd_pr__cap_mim_m3_1 w=41.65 l=41.65  $ 3.5 pF feedback
-xc22 skin vss sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9  $ 1.57 pF, 1.84 pF with the follower input
+* r22 from the middle node, so no switch loads the follower input
+xr22_1 mid r22_1 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_2 r22_1 r22_2 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_3 r22_2 r22_3 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_4 r22_3 r22_a vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_5 r22_a r22_5 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_6 r22_5 r22_b vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_7 r22_b r22_7 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_8 r22_7 r22_8 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_9 r22_8 r22_9 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_10 r22_9 r22_10 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_11 r22_10 r22_11 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_12 r22_11 r22_12 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_13 r22_12 r22_13 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_14 r22_13 r22_14 vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_15 r22_14 skin vss sky130_fd_pr__res_high_po w=2 l=3.47
+
+* c21 and c22 in equal units of 0.175 pF, 20 and 9, in one common-centroid array in a ring of
+* dummies. Nine and four units of 0.39 pF would miss c22 by 1.4%; 20:9 holds both within 0.1%.
+xc21 mid sk sky130_fd_pr__cap_mim_m3_1 w=9.19 l=9.19 m=20  $ 3.5 pF feedback
+xc22 skin vss sky130_fd_pr__cap_mim_m3_1 w=9.19 l=9.19 m=9  $ 1.57 pF, 1.84 pF with the follower input
 
 * trim switches, r21 at the driven end
 xs21_t1 lp r21_a t1_b t1 vss trim_switch w=14
@@ -27,14 +55,9 @@ xs22_t0 r22_a r22_b t0_b t0 vss trim_switch w=14
 * follower
 xamp vdd vss skin sk drive ib hold hold_b ota_fc
 * loop probe for the stability testbench
-vloop drive sk 0
+rloop drive sk sky130_fd_pr__res_generic_m1 w=1 l=2
 
 * hold switches
 xhmid mid hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhsk sk hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire
-cwmid mid vss 20f
-cwskin skin vss 20f
-cwsk sk vss 30f
 .ends sallen_key

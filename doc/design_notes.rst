@@ -119,6 +119,14 @@ Compensation capacitor and slewing
    An 8 pF compensation capacitor lowered the channel noise to 374 uV, but s2 then slews at 20 uA over
    8 pF, and a 300 mV input reached out at 290 mV. The capacitor stays at 4 pF.
 
+Buffer slewing set the linearity
+   With 60 uA pfet sources the s2 branch carried 20 uA, so the 4 pF capacitor slewed at 5 V/us while a
+   full-scale pulse rises at out at 6.5 V/us. The peak heights at sk were linear within 0.01% of their own
+   full scale, and all of the 0.30% INL at tt_25C_1v80 came from the buffer. The pfet sources now carry
+   120 uA and the nfet mirror 80 uA, so the branch slews at 19.4 V/us at tt_25C_1v80 and 13.8 V/us at
+   ss_0C_1v70, 3.0 and 2.7 times the pulse's steepest rise there. The INL fell to 0.15% at tt_25C_1v80.
+   The ``inl`` bench prints the ratio, held to 2 by the project's row ``buffer_slew_ratio``.
+
 Full scale from the first cut
    With the first-cut buffer gain of 1.90 the channel gave 319.7 mV at tt for a 300 mV input, short of the
    332.5 mV bound. The gain was set to 2.10 (R2 of 22 units against R1 of 20). After the Sallen-Key rework
@@ -190,6 +198,67 @@ Missing logic module
    Without the compiled module ngspice exits 0, printing only "Unable to open input file" and a warning
    about mismatched input counts, with hold released. The transient scripts fail on those messages, and
    the power testbench fails unless ready is high when awake and low when asleep.
+
+Drawn core
+----------
+
+Figures in this section come from the extracted core (Magic, capacitance only) where they say so, and
+otherwise from the schematic. Block figures come from an open-loop ac deck of the block alone at
+tt_25C_1v80 with 10 uA into ib.
+
+Finger width moved the bias currents
+   The kit's models bin by finger width, so a drawn finger is not the schematic's single wide device. A
+   first cut of ``opamp_fc`` with 2 um mirror fingers drew 362 uA against 395 uA and cut the fold sinks
+   from 25 to 17.8 uA. The mirrors now use fingers of 4 to 7 um and the pfet sources and load 10 um, and
+   the extracted block draws 385 uA. ``ota_fc`` draws 190 uA extracted against 199 uA, for the same
+   reason, and its wiring costs 9% of its unity-gain frequency (120 against 132 MHz).
+
+Narrow resistor units took another model
+   Magic names a 0.35 um res_high_po body ``res_high_po_0p35``, whose fixed-width model reads 13% above
+   the generic one, so the Rpz units as drawn would have come out 13% high after extraction. The units are
+   0.36 um wide, where both netlists use the generic model.
+
+Sallen-Key capacitor units
+   Nine and four units of 0.39 pF miss C22 by 1.4%, because the ratio of C21 to C22 is not 9:4. The array
+   holds 20 and 9 units of 0.175 pF, which keeps both within 0.1%, with C21 centred exactly.
+
+Wiring across the capacitor arrays
+   The arrays' own wiring adds 89 fF across Cpz and Cf (4.5%), 41 fF across C1, 163 fF across C21 and
+   104 fF from C22's top plate to vss (6.6%). Cpz and Cf grow together and keep the gain. The peaking
+   time at ss_0C_1v70 rose from 108 ns on the schematic to 115 ns on the extracted core (``pulse``), inside
+   the 130 ns limit, and the tail fell to 0.26%, so the arrays were left as drawn.
+
+Loop probes in a drawn block
+   The ideal probe sources could not stay in a drawn stage. Each stage's loop now runs through a 1 um by
+   2 um metal resistor, and each stage brings its drive node out as a port, so that the stability bench
+   finds pz_drive, lp_drive and sk_drive under one name in the schematic and in the flat extracted core.
+   Probe paths inside the extracted core are not renamed to the schematic's hierarchy, and a name such as
+   ``xdut.xcore.xpz.drive`` silently made a new floating node.
+
+Capacitor rules against met2
+   The kit's KLayout deck checks its capm rules capm.2b, capm.3 and capm.11 against met2 rather than met3,
+   so it is met2 near a MIM unit that it flags. In ``ota_fc`` every met2 wire keeps 0.6 um from capm.
+
+Simulation time of the extracted core
+   The extracted core holds 451 MOS devices (every finger and about 100 shorted dummies) against about
+   100 in the schematic, and a 1.6 us transient took 104 s against 26 s at tt_25C_1v80 with the same 8008
+   time points. The linearity run now uses a 0.5 ns step in place of 0.2 ns. On the extracted core at
+   tt_25C_1v80 the ten peak heights moved by 0.01 mV at most and the INL from 0.1305% to 0.1303%.
+
+Crossed corners
+---------------
+
+The startup, stability, switch, psrr, inl and noise benches ran once, outside CI, on the first cut's
+schematic (the stages still unsplit and with their estimated wire loads) at eight corners beside the
+locked three: ss at 70 C and 1.7 V, ss at 0 C and 1.9 V, ff at 70 C and 1.7 V, ff at 0 C and 1.9 V, ss
+transistors with low resistors and capacitors at 0 C and 1.7 V, ff transistors with high passives at
+70 C and 1.9 V, sf at 0 C and 1.7 V, and fs at 70 C and 1.9 V. Every binding row held there (INL 0.17% at
+most, supply rejection 47.5 dB at least, margins 58.6 deg at least) but one, and the stretch row
+psrr_10meg missed as it does at the locked corners.
+
+Switch spread at sf
+   The Sallen-Key trim switch's on-resistance spread over its node's swing reached 135 ohm at sf_0C_1v70
+   and 114 ohm at ss_0C_1v90, against the project's 115 ohm row. The INL stayed at 0.17% at most there.
 
 Testbenches and measurement
 ---------------------------

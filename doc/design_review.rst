@@ -113,3 +113,83 @@ limit was eased. The last column names the testbench or run that covers each fin
      - The ``inl`` bench measures peak heights at out, with the transistor buffer after the core, and
        divides by 350 mV. The extracted-core configuration must keep the buffer after the core.
      - ``inl``; ``tests/test_measure_inl.py``
+
+Layout and first-cut review
+---------------------------
+
+The plan for the drawn core and the model was read against the built channel and the sign-off rules, and
+the first cut was then read as a design review from its netlists, benches, waveforms and figures at all
+three corners. Neither review simulated anything of its own. Findings L1 to L5 come from the first, B1 to
+B3 from the second, which found no fault that fails a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - Each stage held an ideal loop probe (``vloop``). LVS refuses ideal elements in a drawn block, and
+       without the probe the stability deck's ``alter`` on it would void all four stability rows, so the
+       buffer fault would crash instead of being caught.
+     - serious
+     - Each stage's loop runs through a short drawn metal resistor (sky130_fd_pr__res_generic_m1, 1 um by
+       2 um) from the amplifier output to the stage output. The stability bench places its injection
+       source across it, under the extracted core's flat net names.
+     - ``stability`` on the extracted core at every corner; the buffer fault
+   * - L2
+     - ``circuits/shaper_core.spice`` holds only the three stage instances, so lvs, pex and every deck
+       that instantiates the core could not run.
+     - serious
+     - ``shaper_core`` is listed with every schematic file beneath it (stages, amplifiers, trim switch)
+       in both configurations.
+     - lvs in ``signoff/shaper_core.toml`` and ``signoff/shaper.toml``
+   * - L3
+     - With bias and buffer listed as cells without layout in the analog configuration, the inl row could
+       never pass, and left unlisted they would be undefined.
+     - serious
+     - ``signoff/shaper_core.toml`` lists only ``shaper_core``. Its deck ``benches/inl_core.sp`` includes
+       the schematic bias and buffer, and the kit's cells for the hold drive, and measures at out over
+       350 mV.
+     - inl row of ``signoff/shaper_core.toml`` at every corner
+   * - L4
+     - The command benches and ``channel.spice`` included the core's own files, so the transient rows
+       would have kept running the schematic, and nothing would have shown it.
+     - serious
+     - ``shaper_core`` is in the ``cell`` list of every command bench, and no deck includes a file of the
+       core. Every bench that simulates the core prints ``core_caps``, the count of wiring capacitors in
+       the netlist that it ran, and the project's rows ``extracted_*`` require at least one.
+     - ``extracted_pulse`` to ``extracted_startup`` in ``signoff/shaper.toml``;
+       ``tests/test_measure_netlist.py``
+   * - L5
+     - One unit missing from the buffer's R2 string moves the gain by -2.3%, inside every function row, and
+       a model would follow the faulty buffer.
+     - serious
+     - Taken up with the model, whose bench prints the parameters that it extracts and whose own rows
+       bound those that the design fixes by ratio.
+     - pending (``model``, ``fault_model``)
+   * - B1
+     - The buffer's compensated node slewed at 5 V/us (20 uA into 4 pF) while out rises at 6.5 V/us at full
+       scale, so all of the 0.30% INL at tt_25C_1v80 came from the buffer.
+     - minor
+     - The buffer's folded branches carry 80 uA, so the node slews at 19.4 V/us at tt_25C_1v80 and
+       13.8 V/us at ss_0C_1v70. The inl bench prints the INL at sk beside the INL at out, and the ratio of
+       slewing capacity to the pulse's steepest rise.
+     - ``inl``: ``inl_sk_pct``, and the project's row ``buffer_slew_ratio`` (at least 2)
+   * - B2
+     - The output baseline sat up to 16 mV below vbl over the mismatch samples, a figure the datasheet
+       needs and no row printed.
+     - minor
+     - The psrr bench's ``op_offset_mv`` is the project's rows ``baseline_offset`` at every corner and
+       ``baseline_offset_mismatch`` over eight samples, both within the 45 mV of the headroom plan.
+     - ``psrr``
+   * - B3
+     - ``make corners`` ended with an error and kept no record, so a datasheet's minimum, typical and
+       maximum could not come from one run.
+     - minor
+     - ``make corners`` runs every bench at each corner through ``benches/record_corners.py`` and writes
+       ``doc/corners.md``, with tt-only rows and failures marked.
+     - ``doc/corners.md``; ``tests/test_measure_record.py``

@@ -1,5 +1,8 @@
 from .errors import MeasureError
+from .logs import printed_figure
+from .netlist import count_capacitors
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent
+from .record import read_sim_output
 from .pulse import PulseFigures, measure_pulse, rising_edge
 from .trim import TrimChoice, choose_trim
 from .wakeup import ReadyCheck, check_ready, wakeup_us
@@ -13,9 +16,12 @@ __all__ = [
     "TrimChoice",
     "check_ready",
     "choose_trim",
+    "count_capacitors",
     "inl_amplitudes",
     "inl_percent",
     "measure_pulse",
+    "printed_figure",
+    "read_sim_output",
     "read_wrdata",
     "rising_edge",
     "wakeup_us",

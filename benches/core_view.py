@@ -1,0 +1,20 @@
+"""Prints the count of wiring capacitors in the core that a deck ran, 0 for the schematic."""
+
+import os
+import sys
+from pathlib import Path
+
+from shaper_measure import MeasureError, count_capacitors
+
+
+def main():
+    netlist = Path(os.environ["SIGNOFF_DIR"]) / "cells.spice"
+    print(f"core_caps = {count_capacitors(netlist.read_text(), 'shaper_core')}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -20,42 +20,65 @@ sequencer releases it from hold after a counted delay and raises ready.
 
 ## Results
 
-Figures from `signoff run signoff/shaper.toml` (the run in `make test`), on the schematic with junction
-areas and estimated wire loads. Each row is judged at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90 unless it
-names tt alone, and mismatch rows take eight fixed-seed samples at tt.
+Each row is judged at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90 unless it names tt alone, and mismatch rows
+take eight fixed-seed samples at tt. The extracted column comes from `signoff run signoff/shaper.toml` (the
+run in `make test`): the drawn core as Magic extracts it (capacitance only), between the schematic bias,
+buffer, hold drive and sequencer interface, which keep their junction areas and estimated wire loads. The
+schematic column comes from `signoff sim signoff/shaper.toml ... --schematic`, the same benches with every
+block as a schematic, and the drawn blocks without wire loads. signoff labels every whole-channel row
+"on the schematic", because the bias and the buffer are not drawn. Each cell gives the tt figure, then the
+worst corner or sample.
 
-| row | limit | tt_25C_1v80 | worst corner or sample | status |
+| row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
-| peaking time, 300 mV input, best code | 75 to 130 ns | 96.8 ns (code 01) | 108.0 ns, ss_0C_1v70 (code 00) | met |
-| tail from 500 ns after the peak, best code | 1% at most | 0.53% | 0.54%, ss_0C_1v70 | met |
-| tail at the default code 10 (stretch) | printed | 0.53% | 2.18%, ss_0C_1v70 | printed |
-| full scale at tt (function_tt) | 332.5 to 367.5 mV | 350.4 mV | | met |
-| full scale at every corner (function) | 315 to 385 mV | 350.4 mV | 326.0 mV ss_0C_1v70, 377.2 mV ff_70C_1v90 | met |
-| peak-height INL at out, ten amplitudes | 0.5% at most | 0.32% | 0.32%, tt_25C_1v80 | met on the schematic; the extracted core is not built |
-| supply rejection, 10 kHz to 1 MHz | 40 dB at least | 49.3 dB | 48.1 dB, mismatch sample at tt | met |
-| supply rejection at 10 MHz (stretch) | 30 dB at least | 25.5 dB | 23.6 dB, ss_0C_1v70 | missed, stretch |
-| output noise, 1 kHz to 100 MHz, .noise estimate | 600 uV at most | 406 uV | tt only | met |
-| active power, logic left out | 3.6 mW at most | 2.42 mW | 2.50 mW, mismatch sample at tt | met |
-| power-down current at 70 C, logic left out (stretch) | 1 uA at most | 0.080 uA | 0.091 uA, ss_0C_1v70 | met, open until the logic runs as cells |
+| peaking time, 300 mV input, best code | 75 to 130 ns | 96.1 ns; 108.6 ns ss | 102.0 ns; 114.7 ns ss | met |
+| tail from 500 ns after the peak, best code | 1% at most | 0.52%; 0.52% tt | 0.26%; 0.26% tt | met |
+| tail at the default code 10 (stretch) | printed | 0.51%; 2.16% ss | 0.83%; 2.58% ss | printed |
+| full scale at tt (function_tt) | 332.5 to 367.5 mV | 363.7 mV | 351.6 mV | met |
+| full scale at every corner (function) | 315 to 385 mV | 340.6 mV ss, 389.5 mV ff | 330.3 mV ss, 373.9 mV ff | met on the extracted core; the schematic misses at ff |
+| peak-height INL at out, ten amplitudes | 0.5% at most | 0.15%; 0.15% tt | 0.13%; 0.13% tt | met |
+| supply rejection, 10 kHz to 1 MHz | 40 dB at least | 50.0 dB; 47.6 dB ss | 51.9 dB; 48.9 dB ss | met |
+| the same over mismatch | 40 dB at least | 48.8 dB | 51.3 dB | met |
+| supply rejection at 10 MHz (stretch) | 30 dB at least | 25.9 dB; 24.6 dB ss | 26.5 dB; 25.1 dB ss | missed, stretch |
+| output noise, 1 kHz to 100 MHz, .noise estimate | 600 uV at most | 409 uV | 398 uV | met |
+| active power, logic left out | 3.6 mW at most | 2.63 mW; 2.72 mW sample | 2.57 mW; 2.68 mW sample | met |
+| power-down current at 70 C, logic left out (stretch) | 1 uA at most | 0.081 uA; 0.093 uA ss | 0.081 uA; 0.092 uA ss | met, open until the logic runs as cells |
 | wake-up from en | 10 us at most | 3.6 us | 3.6 us | met |
-| phase margin: pole-zero, first-order, Sallen-Key, buffer | 45 deg at least | 62.1, 64.2, 67.7, 62.4 deg | 61.7, 63.4 (ff_70C_1v90), 66.7, 62.2 deg (ss_0C_1v70) | met |
+| phase margin, pole-zero stage | 45 deg at least | 67.1 deg; 66.8 ff | 55.7 deg; 54.1 ss | met |
+| phase margin, first-order stage | 45 deg at least | 68.6 deg; 67.7 ff | 59.2 deg; 56.7 ss | met |
+| phase margin, Sallen-Key stage | 45 deg at least | 68.8 deg; 67.6 ss | 73.5 deg; 72.9 ff | met |
+| phase margin, buffer | 45 deg at least | 86.1 deg; 83.3 ss | 86.2 deg; 83.3 ss | met |
 | start-up: slow ramp over en rising | 0.95 to 1.05 | 1.00 | 1.00 | met |
-| Sallen-Key switch on-resistance spread (own row) | 115 ohm at most | 103 ohm | 103 ohm, tt_25C_1v80 | met |
+| Sallen-Key switch on-resistance spread (own row, the bench holds no core) | 115 ohm at most | 103 ohm; 103 ohm tt | 103 ohm; 103 ohm tt | met |
+| buffer slewing over the pulse's steepest rise (own row) | 2 at least | 2.94; 2.71 ss | 3.27; 2.99 ss | met |
+| output baseline out - vbl (own row) | within 45 mV | 0.1 mV; -22.1 mV sample | 0.1 mV; -20.5 mV sample | met |
 | model against transistors | 2% at most | | | not built |
 | logic bench, reset test, flow slack and violations | 0, 0, 0 ns, 0 | | | not built |
 
-The loop gain at 2 MHz, which the stability testbench prints beside each margin, is 98 (pole-zero) and
-44 (first-order) at tt and at least 74 and 36 at ss_0C_1v70. The channel draws 1.34 mA at tt at its
-operating point. The testbenches whose rows name fewer corners (noise, power) run at all three corners
-under `make corners`, which printed 367 and 464 uV of noise and 1.84 and 3.40 mW at ss_0C_1v70 and
-ff_70C_1v90.
+The loop gain at 2 MHz, which the stability testbench prints beside each margin, is 92 (pole-zero) and 42
+(first-order) at tt on the extracted core, and at least 68 and 34 at ss_0C_1v70. Every bench of the channel
+prints `core_caps`, the count of wiring capacitors of the core in the netlist that it ran (1028 extracted, 0
+on the schematic), and the project's rows `extracted_*` hold it. `make corners` records every bench's
+figures at each corner in `doc/corners.md`.
 
 Power leaves the sequencer's logic out, because d_cosim draws no supply current. Noise is a .noise
 estimate, because ngspice devices are silent in transient. Rows that are not met, and the parts not built
-yet, are listed in `signoff/pending`. The full-scale pulse at each trim code (`make pulse`, schematic,
+yet, are listed in `signoff/pending`. The full-scale pulse at each trim code (`make pulse`, extracted core,
 tt_25C_1v80):
 
 ![full-scale pulse at tt_25C_1v80](doc/pulse_tt_25C_1v80.png)
+
+## Layout
+
+The core, from the pole-zero stage through the Sallen-Key stage, is drawn by `layout/shaper_core.py` with
+klayout.db (`make gds` writes `build/gds/shaper_core.gds`). It measures 377.5 um by 217.7 um, 0.082 mm2.
+The three amplifiers sit side by side, the MIM arrays above them in common-centroid arrays with dummy
+rings, and the resistor strings below, with R11 and R12 and R21 and R22 interdigitated from equal units.
+`signoff run signoff/shaper_core.toml` signs it off alone: DRC in KLayout's and Magic's decks, LVS, and the
+INL row at out with the extracted core between the schematic bias and buffer. A planted layout fault (one
+Cf unit typed as a dummy) must fail its LVS. The plot is made by `make plots`:
+
+![drawn core](doc/layout_shaper_core.png)
 
 ## Use
 
@@ -67,9 +90,9 @@ ngspice, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`):
 | `make pulse` | the full-scale pulse through the whole channel at tt_25C_1v80, at each trim code, with its plot in `doc/pulse_tt_25C_1v80.png` |
 | `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest) |
 
-`make corners` runs every testbench at all three corners with `signoff sim`. It ends with an error,
-because it also holds the tt-only row function_tt at ss_0C_1v70 and ff_70C_1v90, and because the stretch
-row psrr_10meg misses.
+`make corners` runs every testbench at each of the three corners with `signoff sim` and writes the figures
+and row verdicts to `doc/corners.md`, with the rows that name tt alone marked at the other corners.
+`make gds` draws the core, and `make plots` draws its picture.
 
 `signoff` is a tool that the project needs and does not contain: it is the sign-off command installed on
 the machine (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. While rows stand
@@ -92,10 +115,11 @@ in `signoff/pending` a run ends SIGNOFF OPEN.
 
 | path | contents |
 |---|---|
-| `circuits/` | one subcircuit a file: `bias`, `ota_fc`, `opamp_fc`, `pz_stage`, `lpf1`, `sallen_key`, `shaper_core`, `buffer_ab`, `shaper_analog`, `sequencer_io`, `shaper` |
+| `circuits/` | one subcircuit a file: `bias`, `ota_fc`, `opamp_fc`, `pz_stage`, `lpf1`, `sallen_key`, `trim_switch`, `shaper_core`, `buffer_ab`, `shaper_analog`, `sequencer_io`, `shaper` |
+| `layout/` | the drawing script of the core and the script that plots a GDS |
 | `rtl/sequencer.sv` | the sequencer, run under d_cosim with Icarus in the channel's transients |
-| `benches/` | ngspice testbenches and the scripts of the command benches (`pulse`, `wakeup`) |
+| `benches/` | ngspice testbenches, the scripts of the command benches (`pulse`, `wakeup`) and the corner record's generator |
 | `shaper_measure/` | measurement of peaking, tail, linearity and wake-up from ngspice waveforms |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, the corner record and the plots |
