@@ -2,10 +2,10 @@ on-resistance of a spare Sallen-Key trim switch over the swing of its node
 
 vsup vdd 0 {vdd}
 
-* its width must follow the switches in circuits/sallen_key.spice (14 um)
+* its widths must follow the switches in circuits/sallen_key.spice (10 um nfet, 28 um pfet)
 vswitch switch_outer 0 0.9
 iswitch switch_inner 0 dc 10u
-xswitch switch_outer switch_inner vdd 0 0 trim_switch w=14
+xswitch switch_outer switch_inner vdd 0 0 trim_switch w=10 wp=28
 .control
 dc vswitch 0.9 1.09 0.005
 let switch_ron = (v(switch_outer)-v(switch_inner))/10e-6

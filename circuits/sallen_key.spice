@@ -42,15 +42,16 @@ xr22_15 r22_14 skin vss sky130_fd_pr__res_high_po w=2 l=3.47
 xc21 mid sk sky130_fd_pr__cap_mim_m3_1 w=9.19 l=9.19 m=20  $ 3.5 pF feedback
 xc22 skin vss sky130_fd_pr__cap_mim_m3_1 w=9.19 l=9.19 m=9  $ 1.57 pF, 1.84 pF with the follower input
 
-* trim switches, r21 at the driven end
-xs21_t1 lp r21_a t1_b t1 vss trim_switch w=14
-xs21_t0 r21_a r21_b t0_b t0 vss trim_switch w=14
+* trim switches, r21 at the driven end, sized as the r22 switches
+xs21_t1 lp r21_a t1_b t1 vss trim_switch w=10 wp=28
+xs21_t0 r21_a r21_b t0_b t0 vss trim_switch w=10 wp=28
 
 * r22 switches from the middle node, on-resistance spread under 115 ohm over the swing
-* Both strings take 14 um switches, 102 ohm of spread at tt_25C_1v80, the worst corner. At 20 um
-* the capacitance on mid cost 7 dB of rejection at ss_0C_1v70.
-xs22_t1 mid r22_a t1_b t1 vss trim_switch w=14
-xs22_t0 r22_a r22_b t0_b t0 vss trim_switch w=14
+* The nfet carries the bottom of the swing and fades towards 1.09 V, where a slow pfet leaves the
+* resistance high. A 10 um nfet with a 28 um pfet spreads by 101 ohm at sf_0C_1v70, the worst
+* corner, where 14/28 um spread by 135 ohm. A wider pfet would add capacitance on mid.
+xs22_t1 mid r22_a t1_b t1 vss trim_switch w=10 wp=28
+xs22_t0 r22_a r22_b t0_b t0 vss trim_switch w=10 wp=28
 
 * follower
 xamp vdd vss skin sk drive ib hold hold_b ota_fc

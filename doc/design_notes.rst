@@ -175,7 +175,7 @@ Trim switches on the amplifier outputs
    their switches moved to the virtual-ground end, where the swing is a few mV, and the margins are back at
    61 and 66 degrees. In the Sallen-Key strings 20 um switches on the middle node cost 7 dB of rejection at
    ss_0C_1v70, and 10 um switches spread by 143 ohm over the swing at tt_25C_1v80, where the spread is
-   largest. Those strings take 14 um switches (102 ohm).
+   largest. Those strings took 14 um switches (102 ohm) until the crossed corners (see below).
 
 Trim lines
    A high trim line is vdd through an inverter, and its ripple reached the strings through the switch
@@ -259,6 +259,14 @@ psrr_10meg missed as it does at the locked corners.
 Switch spread at sf
    The Sallen-Key trim switch's on-resistance spread over its node's swing reached 135 ohm at sf_0C_1v70
    and 114 ohm at ss_0C_1v90, against the project's 115 ohm row. The INL stayed at 0.17% at most there.
+   The nfet carries the bottom of the swing and fades towards 1.09 V, where the pfet must take over. In
+   the kit's sf parameters the low-threshold nfet is the fast device (threshold 27 mV lower, mobility 5%
+   higher) and the low-threshold pfet the slow one (threshold 149 mV higher in magnitude, mobility 10%
+   lower), so the spread is largest there. A wider nfet made it worse, and the pfet alone had to grow to
+   32 um (107 ohm). The switches now pair a 10 um nfet with the 28 um pfet, which spreads by 101 ohm at
+   sf_0C_1v70, the worst of the eleven corners, and by 79 ohm at tt_25C_1v80. On the schematic the INL
+   fell from 0.065% to 0.059% at ss_0C_1v70 and from 0.155% to 0.144% at tt_25C_1v80. The supply
+   rejection held 47.6 dB at ss_0C_1v70 and fell from 50.0 to 49.4 dB at tt_25C_1v80.
 
 Testbenches and measurement
 ---------------------------

@@ -353,11 +353,12 @@ def mos_pair(cell, device, x, y, wf, l, units, pattern="ABBA", shared_gate=False
     return row
 
 
-def draw_trim_switch(layout, w=20):
+def draw_trim_switch(layout, w=20, wp=None):
     cell = layout.create_cell("trim_switch")
+    wp = 2 * w if wp is None else wp
     fingers_n = max(1, int(round(w / 5)))
-    fingers_p = 2 * fingers_n
     wf = snap(w / fingers_n)
+    fingers_p = max(1, int(round(wp / wf)))
 
     # nfet over the vss tap, pfet above in its own well
     width_p = row_width(0.35, fingers_p)
@@ -367,7 +368,7 @@ def draw_trim_switch(layout, w=20):
     nfet_y = 1.1
     nfet = mos(cell, "nfet_01v8_lvt", snap((width_p - width_n) / 2), nfet_y, w, 0.15, fingers_n)
     pfet_y = snap(nfet["g"][3] + 1.2)
-    pfet = mos(cell, "pfet_01v8_lvt", 0.2, pfet_y, 2 * w, 0.35, fingers_p, source_ends=False,
+    pfet = mos(cell, "pfet_01v8_lvt", 0.2, pfet_y, wp, 0.35, fingers_p, source_ends=False,
                body="top")
 
     # vss rail, implant kept inside the met1 so the pins sit on the cell edge
@@ -1249,11 +1250,11 @@ def string_tap(cell, chan, node, net):
 
 # switches on the rail
 
-def trim_switch_variant(layout, w):
-    name = "trim_switch_w%g" % w
+def trim_switch_variant(layout, w, wp=None):
+    name = "trim_switch_w%g" % w + ("" if wp is None else "_p%g" % wp)
     if layout.has_cell(name):
         return layout.cell(name)
-    sub = draw_trim_switch(layout, w)
+    sub = draw_trim_switch(layout, w, wp)
     sub.name = name
     return sub
 
@@ -1262,13 +1263,15 @@ def string_switches(cell, chan, x, items, gap=0.8):
     """
     Trim switches ("trim", w, outer, inner, on, on_b) and hold nfets ("hold", drain) from
     left to right on the rail, starting at x, each terminal dropped into the channel.
+    w may be a pair (nfet width, pfet width) where the pfet is not twice the nfet.
     Returns the x where the row ends.
     """
     layout = cell.layout()
     for item in items:
         if item[0] == "trim":
             _, w, outer, inner, on, on_b = item
-            sub = trim_switch_variant(layout, w)
+            sizes = w if isinstance(w, tuple) else (w, None)
+            sub = trim_switch_variant(layout, *sizes)
             frame = sub.dbbox()
             origin = snap(x + 0.9 - frame.left)
             cell.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(db.DVector(origin, 0))))
@@ -1562,10 +1565,10 @@ def draw_sk_strings(layout, band_x=9.3):
     nets = ["vss", "lp", "r21_a", "r21_b", "mid", "r22_a", "r22_b", "sk"]
     chan = passive_channel(STRING_CHANNEL_Y, STRING_GATES + nets)
     end = string_switches(cell, chan, 1.5, [
-        ("trim", 14, "lp", "r21_a", "t1_b", "t1"),
-        ("trim", 14, "r21_a", "r21_b", "t0_b", "t0"),
-        ("trim", 14, "mid", "r22_a", "t1_b", "t1"),
-        ("trim", 14, "r22_a", "r22_b", "t0_b", "t0"),
+        ("trim", (10, 28), "lp", "r21_a", "t1_b", "t1"),
+        ("trim", (10, 28), "r21_a", "r21_b", "t0_b", "t0"),
+        ("trim", (10, 28), "mid", "r22_a", "t1_b", "t1"),
+        ("trim", (10, 28), "r22_a", "r22_b", "t0_b", "t0"),
         ("hold", "mid"),
         ("hold", "sk")])
     passive_drop(cell, chan, "vss", 0.5, 0.33)

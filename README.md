@@ -63,8 +63,8 @@ figures at each corner in `doc/corners.md`.
 
 Power leaves the sequencer's logic out, because d_cosim draws no supply current. Noise is a .noise
 estimate, because ngspice devices are silent in transient. Rows that are not met, and the parts not built
-yet, are listed in `signoff/pending`. The full-scale pulse at each trim code (`make pulse`, extracted core,
-tt_25C_1v80):
+yet, are listed in `signoff/pending`. The full-scale pulse at each trim code (the pulse bench on the
+extracted core at tt_25C_1v80, as `make pulse` plots it):
 
 ![full-scale pulse at tt_25C_1v80](doc/pulse_tt_25C_1v80.png)
 
@@ -75,8 +75,9 @@ klayout.db (`make gds` writes `build/gds/shaper_core.gds`). It measures 377.5 um
 The three amplifiers sit side by side, the MIM arrays above them in common-centroid arrays with dummy
 rings, and the resistor strings below, with R11 and R12 and R21 and R22 interdigitated from equal units.
 `signoff run signoff/shaper_core.toml` signs it off alone: DRC in KLayout's and Magic's decks, LVS, and the
-INL row at out with the extracted core between the schematic bias and buffer. A planted layout fault (one
-Cf unit typed as a dummy) must fail its LVS. The plot is made by `make plots`:
+INL row at out with the extracted core between the schematic bias and buffer, which it holds at 0.13%,
+0.04% and 0.13% at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90 (signoff labels these "layout"). A planted
+layout fault (one Cf unit typed as a dummy) must fail its LVS, and does. The plot is made by `make plots`:
 
 ![drawn core](doc/layout_shaper_core.png)
 
