@@ -228,6 +228,13 @@ Wiring across the capacitor arrays
    time at ss_0C_1v70 rose from 108 ns on the schematic to 115 ns on the extracted core (``pulse``), inside
    the 130 ns limit, and the tail fell to 0.26%, so the arrays were left as drawn.
 
+Schematic without wire loads
+   The drawn blocks' schematics lost their estimated wire loads, and on the schematic alone the full scale
+   at ff_70C_1v90 is now 390.4 mV, over the 385 mV bound (``signoff sim --schematic``). The extracted core
+   gives 374.3 mV there and 351.8 mV at tt_25C_1v80. The cause of the 3% between the views was not
+   separated. The sign-off runs on the extracted core, and the schematic's figure is printed in the README
+   beside it.
+
 Loop probes in a drawn block
    The ideal probe sources could not stay in a drawn stage. Each stage's loop now runs through a 1 um by
    2 um metal resistor, and each stage brings its drive node out as a port, so that the stability bench

@@ -2,7 +2,7 @@ from .errors import MeasureError
 from .logs import printed_figure
 from .netlist import count_capacitors
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent
-from .record import read_sim_output
+from .record import read_sim_output, row_cell
 from .pulse import PulseFigures, measure_pulse, rising_edge
 from .trim import TrimChoice, choose_trim
 from .wakeup import ReadyCheck, check_ready, wakeup_us
@@ -24,5 +24,6 @@ __all__ = [
     "read_sim_output",
     "read_wrdata",
     "rising_edge",
+    "row_cell",
     "wakeup_us",
 ]

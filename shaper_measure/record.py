@@ -4,6 +4,7 @@ from .errors import MeasureError
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>.*)$")
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<detail>.*)$")
+VALUE = re.compile(r"^-?[0-9.]+(e[-+]?[0-9]+)?( \S+)?$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 
 
@@ -39,3 +40,18 @@ def _figures(text, line):
         except ValueError:
             raise MeasureError(f"unreadable figure {item!r} in {line!r}") from None
     return found
+
+
+def row_cell(rows, name, corner, only=None, sampled=False):
+    """The text of one row at one corner for a record table: its value and verdict."""
+    if only and corner not in only:
+        return "tt only"
+    if sampled:
+        return "no samples in this run"
+    if name not in rows:
+        return "not run"
+    status, detail = rows[name]
+    value = detail.split(" at ")[0].split(" (")[0]
+    if not VALUE.match(value):
+        return status
+    return f"{value}, {status}"

@@ -1,6 +1,6 @@
 import pytest
 
-from shaper_measure import MeasureError, read_sim_output
+from shaper_measure import MeasureError, read_sim_output, row_cell
 
 OUTPUT = """inl ss_0C_1v70: buffer_slew_v_per_us=13.795, core_caps=0, inl_pct=0.0642
 psrr ss_0C_1v70: ngspice: Error: no such vector, see build/run.log
@@ -35,3 +35,15 @@ def test_garbled_value_fails():
 def test_empty_output_fails():
     with pytest.raises(MeasureError):
         read_sim_output("", "tt_25C_1v80")
+
+
+def test_row_cells():
+    _, rows = read_sim_output(OUTPUT, "ss_0C_1v70")
+    rows["psrr_10meg"] = ("missed on the schematic", "25.07 dB (at least 30) at ss_0C_1v70")
+    rows["model"] = ("not measured", "1 of 1 runs gave no value")
+    assert row_cell(rows, "inl", "ss_0C_1v70") == "0.0642 %, met on the schematic"
+    assert row_cell(rows, "psrr_10meg", "ss_0C_1v70") == "25.07 dB, missed on the schematic"
+    assert row_cell(rows, "model", "ss_0C_1v70") == "not measured"
+    assert row_cell(rows, "function_tt", "ss_0C_1v70", only=["tt_25C_1v80"]) == "tt only"
+    assert row_cell(rows, "psrr", "ss_0C_1v70") == "not run"
+    assert row_cell(rows, "inl", "ss_0C_1v70", sampled=True) == "no samples in this run"

@@ -31,32 +31,34 @@ worst corner or sample.
 
 | row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
-| peaking time, 300 mV input, best code | 75 to 130 ns | 96.1 ns; 108.6 ns ss | 102.0 ns; 114.7 ns ss | met |
+| peaking time, 300 mV input, best code | 75 to 130 ns | 96.1 ns; 108.5 ns ss | 102.0 ns; 114.7 ns ss | met |
 | tail from 500 ns after the peak, best code | 1% at most | 0.52%; 0.52% tt | 0.26%; 0.26% tt | met |
-| tail at the default code 10 (stretch) | printed | 0.51%; 2.16% ss | 0.83%; 2.58% ss | printed |
-| full scale at tt (function_tt) | 332.5 to 367.5 mV | 363.7 mV | 351.6 mV | met |
-| full scale at every corner (function) | 315 to 385 mV | 340.6 mV ss, 389.5 mV ff | 330.3 mV ss, 373.9 mV ff | met on the extracted core; the schematic misses at ff |
-| peak-height INL at out, ten amplitudes | 0.5% at most | 0.15%; 0.15% tt | 0.13%; 0.13% tt | met |
-| supply rejection, 10 kHz to 1 MHz | 40 dB at least | 50.0 dB; 47.6 dB ss | 51.9 dB; 48.9 dB ss | met |
-| the same over mismatch | 40 dB at least | 48.8 dB | 51.3 dB | met |
+| tail at the default code 10 (stretch) | printed | 0.50%; 2.15% ss | 0.83%; 2.58% ss | printed |
+| full scale at tt (function_tt) | 332.5 to 367.5 mV | 364.2 mV | 351.8 mV | met |
+| full scale at every corner (function) | 315 to 385 mV | 341.1 mV ss, 390.4 mV ff | 330.6 mV ss, 374.3 mV ff | met on the extracted core; the schematic misses at ff |
+| peak-height INL at out, ten amplitudes | 0.5% at most | 0.14%; 0.15% ff | 0.12%; 0.12% ff | met |
+| supply rejection, 10 kHz to 1 MHz | 40 dB at least | 49.4 dB; 47.6 dB ss | 50.8 dB; 48.9 dB ss | met |
+| the same over mismatch | 40 dB at least | 48.4 dB | 49.3 dB | met |
 | supply rejection at 10 MHz (stretch) | 30 dB at least | 25.9 dB; 24.6 dB ss | 26.5 dB; 25.1 dB ss | missed, stretch |
-| output noise, 1 kHz to 100 MHz, .noise estimate | 600 uV at most | 409 uV | 398 uV | met |
-| active power, logic left out | 3.6 mW at most | 2.63 mW; 2.72 mW sample | 2.57 mW; 2.68 mW sample | met |
+| output noise, 1 kHz to 100 MHz, .noise estimate | 600 uV at most | 410 uV | 398 uV | met |
+| active power, logic left out | 3.6 mW at most | 2.63 mW; 2.72 mW sample | 2.57 mW; 2.72 mW sample | met |
 | power-down current at 70 C, logic left out (stretch) | 1 uA at most | 0.081 uA; 0.093 uA ss | 0.081 uA; 0.092 uA ss | met, open until the logic runs as cells |
 | wake-up from en | 10 us at most | 3.6 us | 3.6 us | met |
-| phase margin, pole-zero stage | 45 deg at least | 67.1 deg; 66.8 ff | 55.7 deg; 54.1 ss | met |
-| phase margin, first-order stage | 45 deg at least | 68.6 deg; 67.7 ff | 59.2 deg; 56.7 ss | met |
-| phase margin, Sallen-Key stage | 45 deg at least | 68.8 deg; 67.6 ss | 73.5 deg; 72.9 ff | met |
+| phase margin, pole-zero stage | 45 deg at least | 67.2 deg; 66.8 ff | 55.7 deg; 54.1 ss | met |
+| phase margin, first-order stage | 45 deg at least | 69.4 deg; 68.4 ff | 59.5 deg; 57.1 ss | met |
+| phase margin, Sallen-Key stage | 45 deg at least | 68.7 deg; 67.5 ss | 73.4 deg; 72.9 ff | met |
 | phase margin, buffer | 45 deg at least | 86.1 deg; 83.3 ss | 86.2 deg; 83.3 ss | met |
 | start-up: slow ramp over en rising | 0.95 to 1.05 | 1.00 | 1.00 | met |
-| Sallen-Key switch on-resistance spread (own row, the bench holds no core) | 115 ohm at most | 103 ohm; 103 ohm tt | 103 ohm; 103 ohm tt | met |
-| buffer slewing over the pulse's steepest rise (own row) | 2 at least | 2.94; 2.71 ss | 3.27; 2.99 ss | met |
-| output baseline out - vbl (own row) | within 45 mV | 0.1 mV; -22.1 mV sample | 0.1 mV; -20.5 mV sample | met |
+| Sallen-Key switch on-resistance spread (own row, the bench holds no core) | 115 ohm at most | 79 ohm; 79 ohm tt | 79 ohm; 79 ohm tt | met |
+| buffer slewing over the pulse's steepest rise (own row) | 2 at least | 2.93; 2.70 ss | 3.26; 2.99 ss | met |
+| output baseline out - vbl (own row) | within 45 mV | 0.1 mV; -22.1 mV sample | 0.1 mV; 44.2 mV sample | met |
 | model against transistors | 2% at most | | | not built |
 | logic bench, reset test, flow slack and violations | 0, 0, 0 ns, 0 | | | not built |
 
 The loop gain at 2 MHz, which the stability testbench prints beside each margin, is 92 (pole-zero) and 42
-(first-order) at tt on the extracted core, and at least 68 and 34 at ss_0C_1v70. Every bench of the channel
+(first-order) at tt on the extracted core, and at least 68 and 34 at ss_0C_1v70. The output baseline's
+spread over the mismatch samples (up to 44.2 mV on the extracted core) nearly fills the 45 mV that the
+headroom plan allows. Every bench of the channel
 prints `core_caps`, the count of wiring capacitors of the core in the netlist that it ran (1028 extracted, 0
 on the schematic), and the project's rows `extracted_*` hold it. `make corners` records every bench's
 figures at each corner in `doc/corners.md`.
@@ -75,8 +77,8 @@ klayout.db (`make gds` writes `build/gds/shaper_core.gds`). It measures 377.5 um
 The three amplifiers sit side by side, the MIM arrays above them in common-centroid arrays with dummy
 rings, and the resistor strings below, with R11 and R12 and R21 and R22 interdigitated from equal units.
 `signoff run signoff/shaper_core.toml` signs it off alone: DRC in KLayout's and Magic's decks, LVS, and the
-INL row at out with the extracted core between the schematic bias and buffer, which it holds at 0.13%,
-0.04% and 0.13% at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90 (signoff labels these "layout"). A planted
+INL row at out with the extracted core between the schematic bias and buffer, which it holds at 0.12%,
+0.03% and 0.12% at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90 (signoff labels these "layout"). A planted
 layout fault (one Cf unit typed as a dummy) must fail its LVS, and does. The plot is made by `make plots`:
 
 ![drawn core](doc/layout_shaper_core.png)
