@@ -255,13 +255,15 @@ Simulation time of the extracted core
 Crossed corners
 ---------------
 
-The startup, stability, switch, psrr, inl and noise benches ran once, outside CI, on the first cut's
-schematic (the stages still unsplit and with their estimated wire loads) at eight corners beside the
-locked three: ss at 70 C and 1.7 V, ss at 0 C and 1.9 V, ff at 70 C and 1.7 V, ff at 0 C and 1.9 V, ss
+The startup, stability, switch, psrr, inl and noise benches ran once, outside CI, at eight corners beside
+the locked three: ss at 70 C and 1.7 V, ss at 0 C and 1.9 V, ff at 70 C and 1.7 V, ff at 0 C and 1.9 V, ss
 transistors with low resistors and capacitors at 0 C and 1.7 V, ff transistors with high passives at
-70 C and 1.9 V, sf at 0 C and 1.7 V, and fs at 70 C and 1.9 V. Every binding row held there (INL 0.17% at
-most, supply rejection 47.5 dB at least, margins 58.6 deg at least) but one, and the stretch row
-psrr_10meg missed as it does at the locked corners.
+70 C and 1.9 V, sf at 0 C and 1.7 V, and fs at 70 C and 1.9 V. On the first cut's schematic (the stages
+still unsplit and with their estimated wire loads) every binding row held there but the switch spread
+below. After its fix the same run on the extracted core held every binding row: INL 0.145% at most
+(ff at 0 C and 1.9 V), supply rejection 48.2 dB at least, noise 456 uV at most, phase margins 53.0 deg
+at least (pole-zero stage, ss with low passives), switch spread 101 ohm and buffer slewing ratio 2.95 at
+sf_0C_1v70. The stretch row psrr_10meg missed there as it does at the locked corners (25.4 dB at worst).
 
 Switch spread at sf
    The Sallen-Key trim switch's on-resistance spread over its node's swing reached 135 ohm at sf_0C_1v70

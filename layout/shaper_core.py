@@ -474,7 +474,7 @@ def mim_square(cell, x, y, side):
     box(cell, "met3", *bottom)
     top = (x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
     box(cell, "met4", *top)
-    n = int((side - 0.6 - 0.2) / 0.4) + 1
+    n = int((side - 0.6 - 0.2) / 0.4 + 1e-6) + 1
     offset = (side - ((n - 1) * 0.4 + 0.2)) / 2
     for i in range(n):
         for j in range(n):
@@ -806,22 +806,6 @@ def ota_resistor_string(cell, x, y, units, length, width):
     return ends[0], last
 
 
-def ota_mim_capacitor(cell, x, y, side):
-    """cap_mim_m3_1 with its capm at (x, y); returns the met4 top and met3 bottom plates"""
-    box(cell, "capm", x, y, x + side, y + side)
-    bottom = (x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
-    box(cell, "met3", *bottom)
-    top = (x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
-    box(cell, "met4", *top)
-    count = int((side - 0.6 - 0.2) / 0.4 + 1e-6) + 1
-    margin = (side - ((count - 1) * 0.4 + 0.2)) / 2
-    for i in range(count):
-        for j in range(count):
-            cx, cy = snap(x + margin + i * 0.4), snap(y + margin + j * 0.4)
-            box(cell, "via3", cx, cy, cx + 0.2, cy + 0.2)
-    return top, bottom
-
-
 def draw_ota_fc(layout):
     cell = layout.create_cell("ota_fc")
     n, p, nlvt = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"
@@ -885,7 +869,7 @@ def draw_ota_fc(layout):
     res_first, res_last = ota_resistor_string(cell, resistor_x, 2.5, OTA_RES_UNITS, OTA_RES_LENGTH,
                                               OTA_RES_WIDTH)
     cap_x, cap_y = 79.0, 2.3
-    cap_top, cap_bottom = ota_mim_capacitor(cell, cap_x, cap_y, 20.0)
+    cap_top, cap_bottom = mim_square(cell, cap_x, cap_y, 20.0)
 
     # ib, pd and casc_n at the power-down switches
     ib_bar = off_n["strip"]["ib"]
