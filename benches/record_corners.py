@@ -56,6 +56,8 @@ def main(rerun=True):
             limit = f"at least {spec['min']}"
         elif "max" in spec and "min" not in spec:
             limit = f"at most {spec['max']}"
+        elif not limit:
+            limit = "no limit"
         only = spec.get("corners")
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         cells = [row_cell(results[corner][1], spec["name"], corner, only, "samples" in spec) for corner in corners]
