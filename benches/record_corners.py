@@ -61,7 +61,8 @@ def main(rerun=True):
         only = spec.get("corners")
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         cells = [row_cell(results[corner][1], spec["name"], corner, only, "samples" in spec) for corner in corners]
-        lines.append(f"| {name} | {limit} {spec.get('unit', '')} | " + " | ".join(cells) + " |")
+        unit = spec.get("unit", "") if limit != "no limit" else ""
+        lines.append(f"| {name} | {limit} {unit} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Figures", "", "| Bench | Figure | " + " | ".join(corners) + " |",
               "|---|---|" + "---|" * len(corners)]

@@ -12,7 +12,7 @@ calls these rows "on the schematic" because the bias and the buffer around the c
 |---|---|---|---|---|
 | peaking | 75 to 130 ns | 102 ns, met on the schematic | 114.7 ns, met on the schematic | 97.63 ns, met on the schematic |
 | tail | at most 1.0 % | 0.263 %, met on the schematic | 0.2218 %, met on the schematic | 0.2318 %, met on the schematic |
-| tail_untrimmed (stretch) | no limit % | 0.8304 %, measured on the schematic | 2.576 %, measured on the schematic | 0.6108 %, measured on the schematic |
+| tail_untrimmed (stretch) | no limit  | 0.8304 %, measured on the schematic | 2.576 %, measured on the schematic | 0.6108 %, measured on the schematic |
 | function_tt | 332.5 to 367.5 mV | 351.8 mV, met on the schematic | tt only | tt only |
 | function | 315 to 385 mV | 351.8 mV, met on the schematic | 330.6 mV, met on the schematic | 374.3 mV, met on the schematic |
 | inl | at most 0.5 % | 0.1187 %, met on the schematic | 0.03423 %, met on the schematic | 0.1249 %, met on the schematic |
