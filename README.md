@@ -58,9 +58,9 @@ worst corner or sample.
 The loop gain at 2 MHz, which the stability testbench prints beside each margin, is 92 (pole-zero) and 42
 (first-order) at tt on the extracted core, and at least 68 and 34 at ss_0C_1v70. The output baseline's
 spread over the mismatch samples (up to 44.2 mV on the extracted core) nearly fills the 45 mV that the
-headroom plan allows. Every bench of the channel
-prints `core_caps`, the count of wiring capacitors of the core in the netlist that it ran (1028 extracted, 0
-on the schematic), and the project's rows `extracted_*` hold it. `make corners` records every bench's
+headroom plan allows. Every bench of the channel prints `core_caps`, the count of wiring capacitors of the
+core in the netlist that it ran (1028 extracted, 0 on the schematic), and the project's rows `extracted_*`
+hold it. `make corners` records every bench's
 figures at each corner in `doc/corners.md`.
 
 Power leaves the sequencer's logic out, because d_cosim draws no supply current. Noise is a .noise
@@ -86,7 +86,7 @@ layout fault (one Cf unit typed as a dummy) must fail its LVS, and does. The plo
 ## Use
 
 Two commands do all the set-up on a fresh machine of the project's kind (the chip machine, which carries
-ngspice, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`):
+ngspice, Icarus Verilog, KLayout with its Python module, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`):
 
 | command | what it does |
 |---|---|
