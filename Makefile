@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_25C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl gds plots pulse corners test signoff pytest clean
+.PHONY: all setup rtl gds flow plots pulse corners test signoff pytest clean
 
 all: pulse
 
@@ -27,10 +27,22 @@ build/gds/shaper_core.gds: layout/shaper_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/shaper_core.py $@
 
-plots: doc/layout_shaper_core.png
+# sequencer through the OpenROAD flow, routed and timed
+FLOW_GDS := build/flow/results/sky130hd/sequencer/base/6_final.gds
+
+flow:
+	flow/run.sh build/flow
+
+$(FLOW_GDS): rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/figures.tcl flow/run.sh
+	flow/run.sh build/flow
+
+plots: doc/layout_shaper_core.png doc/layout_sequencer.png
 
 doc/layout_shaper_core.png: build/gds/shaper_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+doc/layout_sequencer.png: $(FLOW_GDS) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@ 600
 
 # full-scale pulse at one corner, with its plot
 pulse: setup rtl gds

@@ -53,7 +53,8 @@ worst corner or sample.
 | buffer slewing over the pulse's steepest rise (own row) | 2 at least | 2.93; 2.70 ss | 3.26; 2.99 ss | met |
 | output baseline out - vbl (own row) | within 45 mV | 0.1 mV; -22.1 mV sample | 0.1 mV; 44.2 mV sample | met |
 | model against transistors | 2% at most | | | not built |
-| logic bench, reset test, flow slack and violations | 0, 0, 0 ns, 0 | | | not built |
+| logic bench, reset test | 0, 0 | | | not built |
+| sequencer's routed layout: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 22.213 ns, 0.114 ns, 0 | met |
 
 The loop gain at 2 MHz, which the stability testbench prints beside each margin, is 92 (pole-zero) and 42
 (first-order) at tt on the extracted core, and at least 68 and 34 at ss_0C_1v70. The output baseline's
@@ -62,6 +63,13 @@ headroom plan allows. Every bench of the channel prints `core_caps`, the count o
 core in the netlist that it ran (1028 extracted, 0 on the schematic), and the project's rows `extracted_*`
 hold it. `make corners` records every bench's
 figures at each corner in `doc/corners.md`.
+
+The sequencer's row comes from the routed layout, in the run of `signoff sim signoff/shaper.toml flow`
+(the command bench `flow`, which `make flow` repeats in `build/flow`). `flow/run.sh` takes `rtl/sequencer.sv`
+through the stock OpenROAD flow on sky130hd at 20 MHz, then times the routed layout with OpenRCX's
+parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate. The worst
+setup slack is at the slow corner, and the worst hold slack is the clock-gating check at the fast corner.
+The violations add the detailed router's DRC report and check_antennas.
 
 Power leaves the sequencer's logic out, because d_cosim draws no supply current. Noise is a .noise
 estimate, because ngspice devices are silent in transient. Rows that are not met, and the parts not built
@@ -91,6 +99,7 @@ ngspice, Icarus Verilog, KLayout with its Python module, Magic, Netgen and the S
 | command | what it does |
 |---|---|
 | `make pulse` | the full-scale pulse through the whole channel at tt_25C_1v80, at each trim code, with its plot in `doc/pulse_tt_25C_1v80.png` |
+| `make flow` | the sequencer through the OpenROAD flow in `build/flow`, printing its worst slacks and violations |
 | `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest) |
 
 `make corners` runs every testbench at each of the three corners with `signoff sim` and writes the figures
@@ -120,9 +129,10 @@ in `signoff/pending` a run ends SIGNOFF OPEN.
 |---|---|
 | `circuits/` | one subcircuit a file: `bias`, `ota_fc`, `opamp_fc`, `pz_stage`, `lpf1`, `sallen_key`, `trim_switch`, `shaper_core`, `buffer_ab`, `shaper_analog`, `sequencer_io`, `shaper` |
 | `layout/` | the drawing script of the core and the script that plots a GDS |
+| `flow/` | the sequencer's OpenROAD flow: its script, configuration, constraints and timing script |
 | `rtl/sequencer.sv` | the sequencer, run under d_cosim with Icarus in the channel's transients |
 | `benches/` | ngspice testbenches, the scripts of the command benches (`pulse`, `wakeup`) and the corner record's generator |
-| `shaper_measure/` | measurement of peaking, tail, linearity and wake-up from ngspice waveforms |
+| `shaper_measure/` | measurement of peaking, tail, linearity and wake-up from ngspice waveforms, and the routed sequencer's figures from the flow's reports |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
 | `doc/` | design review, design notes, the corner record and the plots |
