@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_25C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl gds flow plots pulse corners test signoff pytest clean
+.PHONY: all setup rtl logic gds flow plots pulse corners test signoff pytest clean
 
 all: pulse
 
@@ -19,6 +19,10 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the sequencer's self-checking bench and reset test
+logic:
+	signoff sim signoff/shaper.toml logic
 
 # drawn core, and its picture for the readme
 gds: build/gds/shaper_core.gds

@@ -1,5 +1,5 @@
 from .errors import MeasureError
-from .logs import printed_figure
+from .logs import printed_count, printed_figure
 from .netlist import count_capacitors
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent
 from .record import read_sim_output, row_cell
@@ -20,6 +20,7 @@ __all__ = [
     "inl_amplitudes",
     "inl_percent",
     "measure_pulse",
+    "printed_count",
     "printed_figure",
     "read_sim_output",
     "read_wrdata",
