@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_25C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl logic gds flow plots pulse corners test signoff pytest clean
+.PHONY: all setup rtl model logic gds flow plots pulse corners test signoff pytest clean
 
 all: pulse
 
@@ -19,6 +19,13 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# behavioural model
+model: build/model/shaper.osdi
+
+build/model/shaper.osdi: model/shaper.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # the sequencer's self-checking bench and reset test
 logic:
@@ -49,17 +56,17 @@ doc/layout_sequencer.png: $(FLOW_GDS) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@ 600
 
 # full-scale pulse at one corner, with its plot
-pulse: setup rtl gds
+pulse: setup rtl model gds
 	signoff sim signoff/shaper.toml pulse --corner $(CORNER)
 	PYTHONPATH=. $(PYTHON) benches/plot_pulse.py build/signoff/shaper.sim.pulse/spec/pulse/$(CORNER) doc/pulse_$(CORNER).png
 
 # every testbench at every corner, recorded in doc/corners.md
-corners: setup rtl gds
+corners: setup rtl model gds
 	PYTHONPATH=. $(PYTHON) benches/record_corners.py
 
 test: signoff pytest
 
-signoff: setup rtl gds
+signoff: setup rtl model gds
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pytest: setup

@@ -1,6 +1,7 @@
 """Whole-channel transient runs for the command testbenches (pulse, wakeup)."""
 
 import os
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -47,22 +48,27 @@ wrdata waves.txt {saves}
 """
 
 
-def simulate(stimulus, name):
-    """Run one transient in its own folder and return its waveforms."""
+def run_deck(text, name):
+    """Run one deck in its own folder under SIGNOFF_DIR, and return the folder and its log."""
     run_dir = Path(os.environ["SIGNOFF_DIR"]) / name
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-        f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
-    (run_dir / "run.sp").write_text(deck(stimulus))
+    # signoff's own init carries the thread count, compatibility mode and the compiled model
+    shutil.copy(Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit", run_dir / ".spiceinit")
+    (run_dir / "run.sp").write_text(text)
     with open(run_dir / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-    text = (run_dir / "run.log").read_text(errors="replace")
+    log_text = (run_dir / "run.log").read_text(errors="replace")
     # a missing logic module leaves ngspice running with hold released, so its messages count as failures
-    failed = [line for line in text.splitlines()
+    failed = [line for line in log_text.splitlines()
               if line.lower().startswith("error") or "Unable to open input file" in line or "mismatched XSPICE" in line]
     if result.returncode != 0 or failed:
         raise SimulationError(f"ngspice failed in {run_dir}, see run.log")
+    return run_dir, log_text
+
+
+def simulate(stimulus, name):
+    """Run one transient in its own folder and return its waveforms."""
+    run_dir, _ = run_deck(deck(stimulus), name)
     return read_wrdata(run_dir / "waves.txt", [f"v({node})" for node in stimulus.save])
 
 
@@ -72,6 +78,6 @@ def run_bench(main):
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         print(f"core_caps = {count_capacitors(netlist, 'shaper_core')}")
         main()
-    except (SimulationError, MeasureError, OSError) as error:
+    except (SimulationError, MeasureError, OSError, KeyError) as error:
         print(f"error: {error}")
         sys.exit(1)

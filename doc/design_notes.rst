@@ -277,6 +277,46 @@ Switch spread at sf
    fell from 0.065% to 0.059% at ss_0C_1v70 and from 0.155% to 0.144% at tt_25C_1v80. The supply
    rejection held 47.6 dB at ss_0C_1v70 and fell from 50.0 to 49.4 dB at tt_25C_1v80.
 
+Behavioural model
+-----------------
+
+Figures in this section come from the model bench (``signoff sim signoff/shaper.toml model``) on the
+extracted core between the schematic bias and buffer, at the corner named.
+
+Sallen-Key stage as an ideal pair
+   Fitted as a bare second-order pair, the Sallen-Key stage left 2.6% of weighted error at tt_25C_1v80,
+   and the whole chain missed its ac response by 4.8% of its peak. Its follower is a transconductor into
+   the sk node, and C21 feeds the middle node's signal into that node around it, which puts a notch near
+   19 MHz. The stage's form now holds the follower's load time constant and that feedthrough, and fits to
+   0.18%. Its f0 reads 6.23 MHz against 5.4 MHz from the bare pair, near the passives' own value.
+
+Buffer peaking
+   The buffer's gain rises by 1.2% near 3.3 MHz before it falls, which no single pole shows. It is fitted as
+   a pole pair with a lead (11.5 MHz, Q of 0.72, 6.4 ns at tt_25C_1v80).
+
+First-order gain read high
+   With one pole, the first-order stage read a gain of 2.038, because the fit spent the gain on the
+   amplifier's own delay. The stage now carries its amplifier's pole (1.7 ns), and the gain reads 2.002.
+
+Fit band
+   Weighted alike from 10 kHz to 30 MHz, the stages did not fit their forms, because the notch and the
+   amplifiers' poles above 10 MHz dominate the relative error there. Each fit is now weighted by the whole
+   chain's magnitude over its largest, so a frequency counts as much as it reaches the output.
+
+Output swing from a forced sweep
+   A dc sweep of the buffer with sk forced by a source needed gmin stepping at every point and ran for
+   minutes. The swing now comes from two operating points, with sk forced to 1.5 V and to 0.3 V.
+
+Model not loaded
+   The command benches wrote their own ``.spiceinit``, which ngspice read in place of signoff's, so the
+   compiled model was never loaded and its card was refused as an unknown model. The scripts now copy
+   signoff's init, which carries the ``osdi`` line, into each run's folder.
+
+Remaining error
+   The model is linear inside its soft output limits, and the transistor channel's gain falls by about 1%
+   from the smallest pulse to full scale. This is most of the model's peak error, 0.88% at tt_25C_1v80 and
+   0.91% at ff_70C_1v90 (0.38% at ss_0C_1v70), inside the 2% limit. A compression term was not added.
+
 Testbenches and measurement
 ---------------------------
 

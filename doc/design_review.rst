@@ -159,18 +159,23 @@ B3 from the second, which found no fault that fails a row.
      - The command benches and ``channel.spice`` included the core's own files, so the transient rows
        would have kept running the schematic, and nothing would have shown it.
      - serious
-     - ``shaper_core`` is in the ``cell`` list of every command bench, and no deck includes a file of the
-       core. Every bench that simulates the core prints ``core_caps``, the count of wiring capacitors in
-       the netlist that it ran, and the project's rows ``extracted_*`` require at least one.
+     - ``shaper_core`` is in the ``cell`` list of every command bench, the model bench's too, and no deck
+       includes a file of the core. Every bench that simulates the core prints ``core_caps``, the count of
+       wiring capacitors in the netlist that it ran, and the project's rows ``extracted_*`` require at
+       least one. The datasheet's generator takes each figure's view from the configuration and that
+       count, not from the row's status.
      - ``extracted_pulse`` to ``extracted_startup`` in ``signoff/shaper.toml``;
-       ``tests/test_measure_netlist.py``
+       ``tests/test_measure_netlist.py``; the datasheet generator's tests
    * - L5
      - One unit missing from the buffer's R2 string moves the gain by -2.3%, inside every function row, and
        a model would follow the faulty buffer.
      - serious
-     - Taken up with the model, whose bench prints the parameters that it extracts and whose own rows
-       bound those that the design fixes by ratio.
-     - pending (``model``, ``fault_model``)
+     - The model bench prints every parameter that it fits in place, and the project's rows bound those
+       that the design fixes by ratio: the buffer gain within 1% of 2.15, the first-order gain within 1%
+       of 2, and the Sallen-Key Q within 0.64 to 0.70. The planted fault
+       ``tests/faults/buffer_r2_unit_missing.patch`` removes that unit.
+     - ``model``: rows ``model_gain_buffer``, ``model_gain_lp`` and ``model_q_sk``; the fault, caught by
+       ``model_gain_buffer``
    * - B1
      - The buffer's compensated node slewed at 5 V/us (20 uA into 4 pF) while out rises at 6.5 V/us at full
        scale, so all of the 0.30% INL at tt_25C_1v80 came from the buffer.
