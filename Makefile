@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_25C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl model logic gds flow plots pulse corners test signoff pytest clean
+.PHONY: all setup rtl model logic gds flow plots pulse spectrum corners test signoff pytest clean
 
 all: pulse
 
@@ -59,6 +59,14 @@ doc/layout_sequencer.png: $(FLOW_GDS) layout/plot_layout.py
 pulse: setup rtl model gds
 	signoff sim signoff/shaper.toml pulse --corner $(CORNER)
 	PYTHONPATH=. $(PYTHON) benches/plot_pulse.py build/signoff/shaper.sim.pulse/spec/pulse/$(CORNER) doc/pulse_$(CORNER).png
+
+# pulse-height spectra through the model with the card that the model bench fits, recorded in doc/spectrum.md
+MODEL_CARD := build/signoff/shaper.sim.model/spec/model/$(CORNER)/model_card.spice
+
+spectrum: setup rtl model gds
+	rm -f $(MODEL_CARD)
+	signoff sim signoff/shaper.toml model --corner $(CORNER); \
+	PYTHONPATH=. $(PYTHON) benches/spectrum.py --card $(MODEL_CARD) --corner $(CORNER) --bench-status $$?
 
 # every testbench at every corner, recorded in doc/corners.md
 corners: setup rtl model gds

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from channel import ROOT, run_bench, run_deck
+from channel import ROOT, SimulationError, run_bench, run_deck
 from shaper_measure import inl_amplitudes, measure_pulse, printed_figure, read_wrdata
 from shaper_measure.model_fit import STAGES, chain_response, fit_stage
 
@@ -163,7 +163,11 @@ def main():
                                                                in_delay=f"{PULSE_START:g}")), "channel")
     # the card stays in the run's folder for the long spectra
     (Path(os.environ["SIGNOFF_DIR"]) / "model_card.spice").write_text(model_card(parameters, offset, swing))
-    model_dir, _ = run_deck(amplitude_loop("model bench, behavioural model at ten amplitudes", model_lines()), "model")
+    model_dir, log = run_deck(amplitude_loop("model bench, behavioural model at ten amplitudes", model_lines()),
+                              "model")
+    # ngspice only warns of a card parameter that the model lacks, and runs on with its default
+    if "unrecognized parameter" in log:
+        raise SimulationError(f"the model refused a parameter of its card, see {model_dir}/run.log")
     transistor = heights(transistor_dir)
     model = heights(model_dir)
     for index, (left, right) in enumerate(zip(transistor, model)):

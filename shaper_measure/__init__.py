@@ -4,6 +4,7 @@ from .netlist import count_capacitors
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent
 from .record import read_sim_output, row_cell
 from .pulse import PulseFigures, measure_pulse, rising_edge
+from .spectrum import Photopeak, TrainHeights, input_steps, measure_train, photopeak, pileup_classes
 from .trim import TrimChoice, choose_trim
 from .wakeup import ReadyCheck, check_ready, wakeup_us
 from .wrdata import read_wrdata
@@ -11,15 +12,21 @@ from .wrdata import read_wrdata
 __all__ = [
     "FULL_SCALE",
     "MeasureError",
+    "Photopeak",
     "PulseFigures",
     "ReadyCheck",
+    "TrainHeights",
     "TrimChoice",
     "check_ready",
     "choose_trim",
     "count_capacitors",
     "inl_amplitudes",
     "inl_percent",
+    "input_steps",
     "measure_pulse",
+    "measure_train",
+    "photopeak",
+    "pileup_classes",
     "printed_count",
     "printed_figure",
     "read_sim_output",

@@ -106,6 +106,11 @@ ngspice, Icarus Verilog, KLayout with its Python module, Magic, Netgen and the S
 and row verdicts to `doc/corners.md`, with the rows that name tt alone marked at the other corners.
 `make gds` draws the core, and `make plots` draws its picture.
 
+`make spectrum` runs the model bench at tt_25C_1v80 and, with the model card that it writes, pulse-height
+spectra of a synthetic 511 keV source through the model at 100 kcps and 1 Mcps. It records them in
+`doc/spectrum.md` and `doc/spectrum.png`. The spectra take about three minutes on one core after the model
+bench's own run.
+
 `signoff` is a tool that the project needs and does not contain: it is the sign-off command installed on
 the machine (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. While rows stand
 in `signoff/pending` a run ends SIGNOFF OPEN.
@@ -131,8 +136,8 @@ in `signoff/pending` a run ends SIGNOFF OPEN.
 | `layout/` | the drawing script of the core and the script that plots a GDS |
 | `flow/` | the sequencer's OpenROAD flow: its script, configuration, constraints and timing script |
 | `rtl/sequencer.sv` | the sequencer, run under d_cosim with Icarus in the channel's transients |
-| `benches/` | ngspice testbenches, the scripts of the command benches (`pulse`, `wakeup`) and the corner record's generator |
-| `shaper_measure/` | measurement of peaking, tail, linearity and wake-up from ngspice waveforms, and the routed sequencer's figures from the flow's reports |
+| `benches/` | ngspice testbenches, the scripts of the command benches (`pulse`, `wakeup`) and the generators of the corner record and the spectra |
+| `shaper_measure/` | measurement of peaking, tail, linearity, wake-up, the peak heights of a pulse train and a photopeak from ngspice waveforms, and the routed sequencer's figures from the flow's reports |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | design review, design notes, the corner record and the plots |
+| `doc/` | design review, design notes, the corner record, the spectrum record and the plots |
