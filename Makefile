@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_25C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl model logic gds flow plots pulse spectrum corners test signoff pytest clean
+.PHONY: all setup rtl model logic gds flow plots pulse spectrum corners datasheet test signoff pytest clean
 
 all: pulse
 
@@ -53,7 +53,7 @@ doc/layout_shaper_core.png: build/gds/shaper_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 doc/layout_sequencer.png: $(FLOW_GDS) layout/plot_layout.py
-	$(PYTHON_EXE) layout/plot_layout.py $< $@ 600
+	$(PYTHON_EXE) layout/plot_layout.py $< $@ 500
 
 # full-scale pulse at one corner, with its plot
 pulse: setup rtl model gds
@@ -71,6 +71,11 @@ spectrum: setup rtl model gds
 # every testbench at every corner, recorded in doc/corners.md
 corners: setup rtl model gds
 	PYTHONPATH=. $(PYTHON) benches/record_corners.py
+
+# datasheet and its curves from the last sign-off's records in build/signoff
+datasheet: setup
+	PYTHONPATH=. $(PYTHON) benches/datasheet_plots.py
+	PYTHONPATH=. $(PYTHON) benches/datasheet.py
 
 test: signoff pytest
 

@@ -15,6 +15,10 @@ if (op_current_ma < 0.7) | (abs(op_iref_ua) < 2.5) | (abs(op_offset_mv) > 100)
   quit 1
 end
 noise v(out) vinput dec 20 1k 100meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve onoise_spectrum
 setplot noise2
 let noise_uv = onoise_total*1e6
 echo "noise_uv = $&noise_uv"

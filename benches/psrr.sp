@@ -19,5 +19,8 @@ let rejection = -db(v(out))
 meas ac psrr_db min rejection from=10k to=1meg
 meas ac psrr_10meg_db find rejection at=10meg
 meas ac psrr_10k_db find rejection at=10k
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve rejection
 .endc
 .end

@@ -15,7 +15,8 @@ RECORD_AFTER_PULSE = 1.2e-6
 
 
 def pulse_run(name, start):
-    stimulus = Stimulus(en_rise=EN_RISE, pulse_start=start, pulse_amp=TEST_AMPLITUDE, stop=start + RECORD_AFTER_PULSE)
+    stimulus = Stimulus(en_rise=EN_RISE, pulse_start=start, pulse_amp=TEST_AMPLITUDE, stop=start + RECORD_AFTER_PULSE,
+                        save=("in", "out", "ready", "en"))
     waves = simulate(stimulus, name)
     figures = measure_pulse(waves["time"], waves["v(in)"], waves["v(out)"], start, baseline_window=100e-9)
     return waves, figures

@@ -1,7 +1,7 @@
 from .errors import MeasureError
 from .logs import printed_count, printed_figure
 from .netlist import count_capacitors
-from .linearity import FULL_SCALE, inl_amplitudes, inl_percent
+from .linearity import FULL_SCALE, inl_amplitudes, inl_percent, inl_residuals
 from .record import read_sim_output, row_cell
 from .pulse import PulseFigures, measure_pulse, rising_edge
 from .spectrum import Photopeak, TrainHeights, input_steps, measure_train, photopeak, pileup_classes
@@ -22,6 +22,7 @@ __all__ = [
     "count_capacitors",
     "inl_amplitudes",
     "inl_percent",
+    "inl_residuals",
     "input_steps",
     "measure_pulse",
     "measure_train",

@@ -10,9 +10,9 @@ def inl_amplitudes():
     return np.linspace(3e-3, 300e-3, 10)
 
 
-def inl_percent(amplitudes, heights, full_scale=FULL_SCALE):
-    """Largest deviation of the output peak heights from their least-squares
-    line against the input amplitudes, over the output full scale, in percent.
+def inl_residuals(amplitudes, heights, full_scale=FULL_SCALE):
+    """Deviation of each output peak height from the least-squares line against
+    the input amplitudes, over the output full scale, in percent.
 
     heights are measured at the channel output (out), so full_scale is the
     output's 350 mV, not the core's.
@@ -35,5 +35,10 @@ def inl_percent(amplitudes, heights, full_scale=FULL_SCALE):
     slope, offset = np.polyfit(amplitudes, heights, 1)
     if slope <= 0:
         raise MeasureError("output heights do not rise with amplitude")
-    deviation = heights - (slope * amplitudes + offset)
-    return float(100.0 * np.max(np.abs(deviation)) / full_scale)
+    return 100.0 * (heights - (slope * amplitudes + offset)) / full_scale
+
+
+def inl_percent(amplitudes, heights, full_scale=FULL_SCALE):
+    """Largest deviation of the output peak heights from their least-squares line, over the output
+    full scale, in percent."""
+    return float(np.max(np.abs(inl_residuals(amplitudes, heights, full_scale))))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from shaper_measure import FULL_SCALE, MeasureError, inl_amplitudes, inl_percent
+from shaper_measure import FULL_SCALE, MeasureError, inl_amplitudes, inl_percent, inl_residuals
 
 GAIN = 350.0 / 300.0
 
@@ -69,3 +69,18 @@ def test_bad_input_fails(amplitudes, heights):
 def test_bad_full_scale_fails():
     with pytest.raises(MeasureError):
         inl_percent(inl_amplitudes(), GAIN * inl_amplitudes(), 0.0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_residuals_keep_their_sign_and_place(sign):
+    x = inl_amplitudes()
+    deviation = bow(1.7e-3, sign)
+    residuals = inl_residuals(x, 0.002 + GAIN * x + deviation)
+    assert residuals == pytest.approx(100 * deviation / 0.350, abs=1e-9)
+    assert residuals[0] * sign > 0
+    assert np.max(np.abs(residuals)) == pytest.approx(inl_percent(x, 0.002 + GAIN * x + deviation))
+
+
+def test_residuals_of_garbled_heights_fail():
+    with pytest.raises(MeasureError):
+        inl_residuals(inl_amplitudes(), np.full(9, 0.1))

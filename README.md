@@ -101,6 +101,7 @@ ngspice, Icarus Verilog, KLayout with its Python module, Magic, Netgen and the S
 | `make pulse` | the full-scale pulse through the whole channel at tt_25C_1v80, at each trim code, with its plot in `doc/pulse_tt_25C_1v80.png` |
 | `make flow` | the sequencer through the OpenROAD flow in `build/flow`, printing its worst slacks and violations |
 | `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest) |
+| `make datasheet` | `doc/datasheet.md` and its curves, from the records that the last `make test` left in `build/signoff` |
 
 `make corners` runs every testbench at each of the three corners with `signoff sim` and writes the figures
 and row verdicts to `doc/corners.md`, with the rows that name tt alone marked at the other corners.
@@ -140,4 +141,4 @@ in `signoff/pending` a run ends SIGNOFF OPEN.
 | `shaper_measure/` | measurement of peaking, tail, linearity, wake-up, the peak heights of a pulse train and a photopeak from ngspice waveforms, and the routed sequencer's figures from the flow's reports |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | design review, design notes, the corner record, the spectrum record and the plots |
+| `doc/` | datasheet and its template, design review, design notes, the corner record, the spectrum record and the plots |
