@@ -52,9 +52,12 @@ worst corner or sample.
 | Sallen-Key switch on-resistance spread (own row, the bench holds no core) | 115 ohm at most | 79 ohm; 79 ohm tt | 79 ohm; 79 ohm tt | met |
 | buffer slewing over the pulse's steepest rise (own row) | 2 at least | 2.93; 2.70 ss | 3.26; 2.99 ss | met |
 | output baseline out - vbl (own row) | within 45 mV | 0.1 mV; -22.1 mV sample | 0.1 mV; 44.2 mV sample | met |
-| model against transistors | 2% at most | | | not built |
-| logic bench, reset test | 0, 0 | | | not built |
-| sequencer's routed layout: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 22.213 ns, 0.114 ns, 0 | met |
+| model against transistors, peak height at ten amplitudes | 2% at most | | 0.88%; 0.91% ff | met |
+| first-order gain as the model fits it (own row) | 1.98 to 2.02 | | 2.002; 1.995 ss | met |
+| buffer gain as the model fits it (own row) | 2.1285 to 2.1715 | | 2.153; 2.152 ss | met |
+| Sallen-Key Q as the model fits it (own row) | 0.64 to 0.70 | | 0.668; 0.658 ff | met |
+| sequencer testbench failures, unknown outputs after reset (RTL in Icarus) | 0, 0 | 0, 0 | | met |
+| sequencer's routed layout: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 22.213 ns, 0.114 ns, 0 (routed) | met |
 
 The loop gain at 2 MHz, which the stability testbench prints beside each margin, is 92 (pole-zero) and 42
 (first-order) at tt on the extracted core, and at least 68 and 34 at ss_0C_1v70. The output baseline's
@@ -64,8 +67,18 @@ core in the netlist that it ran (1028 extracted, 0 on the schematic), and the pr
 hold it. `make corners` records every bench's
 figures at each corner in `doc/corners.md`.
 
-The sequencer's row comes from the routed layout, in the run of `signoff sim signoff/shaper.toml flow`
-(the command bench `flow`, which `make flow` repeats in `build/flow`). `flow/run.sh` takes `rtl/sequencer.sv`
+The model's rows come from the model bench in the same run. At each corner it fits the parameters of
+`model/shaper.va` to the stage responses of the channel with the extracted core, probed in place in one ac
+run, and takes the output swing from two operating points with sk forced past full scale. It then runs the
+transistor channel and the model at the ten linearity amplitudes at trim code 10. The model is linear
+inside its soft output limits, and most of its 0.88% is the transistor channel's gain falling by about 1%
+from the smallest pulse to full scale. The project's rows on the fitted gains and Q catch a slip in a ratio
+that the function rows let through, such as one unit missing from the buffer's R2 string (a planted fault).
+
+The sequencer's rows come from its own command benches in the same run. `logic` runs the self-checking
+testbench `rtl/sequencer_tb.sv` (387,056 checks against a reference model of the sequence, including en
+edges at every phase of the clock, pulses shorter than a period and the clock stopping at ready) and the
+reset test `rtl/sequencer_reset_tb.sv` in Icarus. `flow` runs `flow/run.sh`, which takes `rtl/sequencer.sv`
 through the stock OpenROAD flow on sky130hd at 20 MHz, then times the routed layout with OpenRCX's
 parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate. The worst
 setup slack is at the slow corner, and the worst hold slack is the clock-gating check at the fast corner.
@@ -136,7 +149,8 @@ in `signoff/pending` a run ends SIGNOFF OPEN.
 | `circuits/` | one subcircuit a file: `bias`, `ota_fc`, `opamp_fc`, `pz_stage`, `lpf1`, `sallen_key`, `trim_switch`, `shaper_core`, `buffer_ab`, `shaper_analog`, `sequencer_io`, `shaper` |
 | `layout/` | the drawing script of the core and the script that plots a GDS |
 | `flow/` | the sequencer's OpenROAD flow: its script, configuration, constraints and timing script |
-| `rtl/sequencer.sv` | the sequencer, run under d_cosim with Icarus in the channel's transients |
+| `model/shaper.va` | the channel's behavioural model for OpenVAF |
+| `rtl/` | the sequencer (run under d_cosim with Icarus in the channel's transients), its testbench and its reset test |
 | `benches/` | ngspice testbenches, the scripts of the command benches (`pulse`, `wakeup`) and the generators of the corner record and the spectra |
 | `shaper_measure/` | measurement of peaking, tail, linearity, wake-up, the peak heights of a pulse train and a photopeak from ngspice waveforms, and the routed sequencer's figures from the flow's reports |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
