@@ -2,6 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt_25C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
 .PHONY: all setup rtl model logic gds flow plots pulse spectrum corners datasheet test signoff pytest clean
 
@@ -14,7 +15,7 @@ build/setup.stamp: requirements.txt
 	mkdir -p build
 	touch $@
 
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_cells.spice
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
@@ -30,6 +31,14 @@ build/model/shaper.osdi: model/shaper.va
 # the sequencer's self-checking bench and reset test
 logic:
 	signoff sim signoff/shaper.toml logic
+
+# sequencer as kit cells at transistor level, for the power testbench
+build/rtl/sequencer.json: rtl/sequencer.sv synth/sequencer.tcl
+	mkdir -p build/rtl
+	LIBERTY=$(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib OUT=$@ yosys -q -l build/rtl/synth.log -c synth/sequencer.tcl
+
+build/rtl/sequencer_cells.spice: build/rtl/sequencer.json synth/spice.py
+	$(PYTHON) -m synth.spice $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice --name sequencer_cells -o $@
 
 # drawn core, and its picture for the readme
 gds: build/gds/shaper_core.gds

@@ -1,22 +1,8 @@
-* whole channel with its sequencer, every input through a source impedance
+* whole channel with its sequencer in co-simulation
 * needs the parameters code, en_rise, en_fall, pulse_start and pulse_amp, and the model card sequencer_logic
 .include circuits/shaper_analog.spice
 .include circuits/sequencer_io.spice
 .include circuits/shaper.spice
-
-vsup vdd 0 {vdd}
-vbaseline vbl_src 0 0.9
-rbaseline vbl_src vbl 10
-vinput in_src 0 exp(0.9 {0.9+pulse_amp} {pulse_start} 0.91n {pulse_start} 1u)
-rinput in_src in 50
-venable en_src 0 pwl(0 0 {en_rise} 0 {en_rise+2n} {vdd} {en_fall} {vdd} {en_fall+2n} 0)
-renable en_src en 50
-vclock clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-rclock clk_src clk 50
-vtrim0 trim0_src 0 {vdd*(code-2*floor(code/2))}
-rtrim0 trim0_src trim0 50
-vtrim1 trim1_src 0 {vdd*floor(code/2)}
-rtrim1 trim1_src trim1 50
-cline out 0 20p
+.include benches/channel_sources.spice
 
 xdut vdd 0 vbl in out en clk trim0 trim1 ready shaper

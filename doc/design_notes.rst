@@ -196,8 +196,31 @@ Released hold at the operating point
 
 Missing logic module
    Without the compiled module ngspice exits 0, printing only "Unable to open input file" and a warning
-   about mismatched input counts, with hold released. The transient scripts fail on those messages, and
-   the power testbench fails unless ready is high when awake and low when asleep.
+   about mismatched input counts, with hold released. The transient scripts fail on those messages.
+
+Logic current in the power testbench
+   d_cosim draws no supply current, so the power testbench runs the sequencer as kit cells at transistor
+   level. ``make rtl`` synthesises ``rtl/sequencer.sv`` with Yosys to 37 sky130_fd_sc_hd cells (ten
+   dfrtp_1, one dfstp_1, the dlxtn_1 of the clock gate and 25 gates) and writes them as the subcircuit
+   ``sequencer_cells`` in ``build/rtl/sequencer_cells.spice``, each cell wired in the pin order of the
+   kit's SPICE. ``shaper_gates`` is the channel with that logic in place of ``sequencer_io``, with the
+   same output drivers and wire loads. The transient starts with en low, which resets every flop whatever
+   the operating point left. The testbench fails unless ready and hold are in their state in both windows.
+   On the extracted core at tt_25C_1v80, hold falls at 3.20 us and ready rises at 4.70 us.
+
+Clock at the gate latch while asleep
+   A copy of the power testbench on the extracted core, with a 0 V source in series with the logic's
+   supply, shows that the logic draws 0.145 uA asleep at tt_25C_1v80 and 0.169 uA at 70 C, with the
+   clock running. A deck of the logic alone draws 0.5 nA with the clock stopped. The clock still drives
+   the gate latch and the AND of the clock gate while en is low, and their inner nodes switch about 4 fF
+   on each cycle. Power-down is 0.218 uA at tt_25C_1v80 and 0.251 uA at 70 C, against 0.073 and 0.081 uA
+   with d_cosim. Awake, the logic draws 4.4 uA while counting and 0.142 uA once ready has closed the gate.
+
+Run time of the power testbench
+   The logic's 480 transistors nearly double the channel's, and their edges shorten the time step. One
+   run of the power testbench takes 10.5 to 14 minutes on one core, against 2.3 minutes with d_cosim, and
+   its limit is set to 60 minutes. Its twelve runs (typical, eight samples, three corners at 70 C) took
+   71 minutes on two cores.
 
 Drawn core
 ----------

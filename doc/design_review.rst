@@ -71,10 +71,10 @@ limit was eased. The last column names the testbench or run that covers each fin
    * - R8
      - Flops clocked at 20 MHz while asleep draw about 6 uA, and d_cosim draws no supply current.
      - serious
-     - en gates the sequencer clock at its root, and the gate also closes once ready is set. Power figures
-       leave the logic out, and the power-down row stays pending until the synthesised sequencer runs as
-       kit cells at transistor level.
-     - ``power``; pending list
+     - en gates the sequencer clock at its root, and the gate also closes once ready is set. The power
+       testbench runs the synthesised sequencer as kit cells at transistor level, so power and power-down
+       count the logic's current.
+     - ``power``
    * - R9
      - ready rises at a fixed 4.6 us whether or not the channel has settled.
      - minor

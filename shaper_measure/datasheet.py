@@ -395,10 +395,13 @@ def row_status(record, spec, pending):
     return status
 
 
-def log_figure(record, bench, corner, name):
-    """A figure that a bench printed in its run folder's logs at one corner, or None with no such folder."""
+def log_figure(record, bench, corner, name, suffix=""):
+    """A figure that a bench printed in its run folder's logs at one corner, or None with no such folder.
+
+    suffix names a run beside the corner's own, such as temp_70 for a row's at = {temp = 70}.
+    """
     for folder in record.folders:
-        run = folder / "spec" / bench / corner
+        run = folder / "spec" / bench / (f"{corner}_{suffix}" if suffix else corner)
         if run.is_dir():
             return printed_figure(_log_text(run), name)
     return None
@@ -522,10 +525,11 @@ class Datasheet:
 
     def logged(self, arguments, body):
         words = arguments.split()
-        if len(words) != 2:
-            raise MeasureError(f"logged takes a configuration and a bench: {arguments!r}")
+        if len(words) not in (2, 3):
+            raise MeasureError(f"logged takes a configuration, a bench and a run's suffix: {arguments!r}")
         record = self.record(words[0])
         bench = words[1]
+        suffix = words[2] if len(words) == 3 else ""
         if bench not in record.config.benches:
             raise MeasureError(f"{record.config.path} has no bench {bench}")
         corners = [corner["name"] for corner in record.config.corners]
@@ -541,17 +545,19 @@ class Datasheet:
                 raise MeasureError(f"logged line {line!r} gives {len(names)} figures and {len(units)} units")
             cells = []
             for corner in corners:
-                found = [log_figure(record, bench, corner, name) for name in names]
+                found = [log_figure(record, bench, corner, name, suffix) for name in names]
                 if any(value is None for value in found):
                     cells.append("missing")
                 else:
                     cells.append(", ".join(logged_text(value, unit) for value, unit in zip(found, units)))
             lines.append([parts[2], *cells])
         runs = [folder.name for folder in record.folders
-                if any((folder / "spec" / bench / corner).is_dir() for corner in corners)]
+                if any((folder / "spec" / bench / (f"{corner}_{suffix}" if suffix else corner)).is_dir()
+                       for corner in corners)]
         caption = (f"\n\nFrom the {bench} testbench's run logs in run {', '.join(runs) or 'none'} "
                    f"({self.view(record, bench)}).")
-        return table(["figure", *corners], lines) + caption
+        header = [f"{corner}, {suffix.replace('_', ' ')}" if suffix else corner for corner in corners]
+        return table(["figure", *header], lines) + caption
 
     def runs(self):
         lines = []

@@ -192,6 +192,11 @@ def test_logged_figure():
         log_figure(record(), "psrr", "tt_25C_1v80", "op_offset_mv")
 
 
+def test_logged_figure_of_a_run_beside_the_corner():
+    assert log_figure(record(), "psrr", "tt_25C_1v80", "op_current_ma", "temp_70") == pytest.approx(1.51)
+    assert log_figure(record(), "psrr", "ss_0C_1v70", "op_current_ma", "temp_70") is None
+
+
 TEMPLATE = """# channel
 
 {{views}}

@@ -41,8 +41,8 @@ worst corner or sample.
 | the same over mismatch | 40 dB at least | 48.4 dB | 49.3 dB | met |
 | supply rejection at 10 MHz (stretch) | 30 dB at least | 25.9 dB; 24.6 dB ss | 26.5 dB; 25.1 dB ss | missed, stretch |
 | output noise, 1 kHz to 100 MHz, .noise estimate | 600 uV at most | 410 uV | 398 uV | met |
-| active power, logic left out | 3.6 mW at most | 2.63 mW; 2.72 mW sample | 2.57 mW; 2.72 mW sample | met |
-| power-down current at 70 C, logic left out (stretch) | 1 uA at most | 0.081 uA; 0.093 uA ss | 0.081 uA; 0.092 uA ss | met, open until the logic runs as cells |
+| active power, logic as kit cells | 3.6 mW at most | not rerun with the cells | 2.57 mW; 2.71 mW sample | met |
+| power-down current at 70 C, logic as kit cells (stretch) | 1 uA at most | not rerun with the cells | 0.251 uA; 0.365 uA ff | met |
 | wake-up from en | 10 us at most | 3.6 us | 3.6 us | met |
 | phase margin, pole-zero stage | 45 deg at least | 67.2 deg; 66.8 ff | 55.7 deg; 54.1 ss | met |
 | phase margin, first-order stage | 45 deg at least | 69.4 deg; 68.4 ff | 59.5 deg; 57.1 ss | met |
@@ -84,10 +84,12 @@ parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners wi
 setup slack is at the slow corner, and the worst hold slack is the clock-gating check at the fast corner.
 The violations add the detailed router's DRC report and check_antennas.
 
-Power leaves the sequencer's logic out, because d_cosim draws no supply current. Noise is a .noise
-estimate, because ngspice devices are silent in transient. Rows that are not met, and the parts not built
-yet, are listed in `signoff/pending`. The full-scale pulse at each trim code (the pulse bench on the
-extracted core at tt_25C_1v80, as `make pulse` plots it):
+The power testbench runs the sequencer as kit cells at transistor level, synthesised from the RTL by
+`make rtl`, so power and power-down count the logic's current. Its power figures come from `signoff sim
+signoff/shaper.toml power` on the extracted core. The other transients run the logic under d_cosim, which
+draws no supply current. Noise is a .noise estimate, because ngspice devices are silent in transient.
+Rows that are not met, and the parts not built yet, are listed in `signoff/pending`. The full-scale pulse
+at each trim code (the pulse bench on the extracted core at tt_25C_1v80, as `make pulse` plots it):
 
 ![full-scale pulse at tt_25C_1v80](doc/pulse_tt_25C_1v80.png)
 
@@ -107,7 +109,7 @@ layout fault (one Cf unit typed as a dummy) must fail its LVS, and does. The plo
 ## Use
 
 Two commands do all the set-up on a fresh machine of the project's kind (the chip machine, which carries
-ngspice, Icarus Verilog, KLayout with its Python module, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`):
+ngspice, Icarus Verilog, Yosys, KLayout with its Python module, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`):
 
 | command | what it does |
 |---|---|
@@ -146,11 +148,12 @@ in `signoff/pending` a run ends SIGNOFF OPEN.
 
 | path | contents |
 |---|---|
-| `circuits/` | one subcircuit a file: `bias`, `ota_fc`, `opamp_fc`, `pz_stage`, `lpf1`, `sallen_key`, `trim_switch`, `shaper_core`, `buffer_ab`, `shaper_analog`, `sequencer_io`, `shaper` |
+| `circuits/` | one subcircuit a file: `bias`, `ota_fc`, `opamp_fc`, `pz_stage`, `lpf1`, `sallen_key`, `trim_switch`, `shaper_core`, `buffer_ab`, `shaper_analog`, `sequencer_io`, `shaper`, and `sequencer_gates` and `shaper_gates`, the channel with its sequencer as kit cells |
 | `layout/` | the drawing script of the core and the script that plots a GDS |
 | `flow/` | the sequencer's OpenROAD flow: its script, configuration, constraints and timing script |
 | `model/shaper.va` | the channel's behavioural model for OpenVAF |
-| `rtl/` | the sequencer (run under d_cosim with Icarus in the channel's transients), its testbench and its reset test |
+| `rtl/` | the sequencer (run under d_cosim with Icarus in the channel's transients, and as kit cells in the power testbench), its testbench and its reset test |
+| `synth/` | synthesis of the sequencer to sky130_fd_sc_hd cells, and the writer of its transistor-level subcircuit (`make rtl`) |
 | `benches/` | ngspice testbenches, the scripts of the command benches (`pulse`, `wakeup`) and the generators of the corner record and the spectra |
 | `shaper_measure/` | measurement of peaking, tail, linearity, wake-up, the peak heights of a pulse train and a photopeak from ngspice waveforms, and the routed sequencer's figures from the flow's reports |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |

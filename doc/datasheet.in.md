@@ -129,14 +129,21 @@ channel's sign-off.
 ### Power
 
 Active power is vdd times the mean supply current in the settled active state with the 20 MHz clock
-running. The power figures leave the sequencer's logic out, because the logic runs in Icarus under d_cosim,
-which draws no supply current. Active power is judged at tt_25C_1v80 alone. The supply current at the
-operating point, which the psrr testbench prints at every corner, gives the channel's current at the other
-corners (no clock, no logic).
+running, and the power-down current is the supply current with en low. The power testbench runs the
+sequencer as kit cells at transistor level, synthesised from its RTL, so both count the logic's current.
+Active power is judged at tt_25C_1v80 alone. The power-down row runs the same testbench at 70 C at every
+corner, and the active power of those runs gives the figure at the other corners. At ff_70C_1v90 it
+exceeds 3.6 mW, because the beta multiplier's currents rise there. The supply current at the operating
+point, which the psrr testbench prints at every corner, is the channel's alone (no clock, no logic).
 
 {{rows
-power power_mismatch | active power, logic left out
-powerdown | power-down current at 70 C, logic left out
+power power_mismatch | active power
+powerdown | power-down current at 70 C
+}}
+
+{{logged shaper power temp_70
+power_mw | mW | active power
+powerdown_ua | uA | power-down current
 }}
 
 {{logged shaper psrr
@@ -287,8 +294,10 @@ in the channel's sign-off. The dashed line marks the end of wake-up.
 With en low the reference stops, every amplifier's gates go to their rails, and hold switches tie every
 high-impedance node to vbl: the virtual grounds, the amplifier outputs, the Sallen-Key middle node, and the
 buffer's input and output. out therefore stays at vbl while the channel sleeps, and vbl must stay driven.
-The sequencer's clock is gated off at its root, so the current from vdd is leakage. The power-down row gives
-it at 70 C without the sequencer's logic, which d_cosim cannot count.
+The sequencer's flops stop, because en gates their clock at its root. The clock input still reaches the
+clock gate's latch, whose clock pin takes most of the logic's 0.15 uA while asleep. That share comes from
+one run of the power testbench outside the sign-off, at tt_25C_1v80 with a source in the logic's supply
+alone. The power-down row gives the whole current at 70 C.
 
 ## Layout
 
