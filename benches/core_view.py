@@ -1,10 +1,9 @@
 """Prints the count of wiring capacitors in the core that a deck ran, 0 for the schematic."""
 
 import os
-import sys
 from pathlib import Path
 
-from shaper_measure import MeasureError, count_capacitors
+from shaper_measure import count_capacitors, run_script
 
 
 def main():
@@ -13,8 +12,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    run_script(main)

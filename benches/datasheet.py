@@ -2,10 +2,9 @@
 
 import argparse
 import re
-import sys
 from pathlib import Path
 
-from shaper_measure import MeasureError
+from shaper_measure import MeasureError, run_script
 from shaper_measure.datasheet import Datasheet, read_config, read_pending, read_record, render, run_command
 
 RECORDS = ["signoff/shaper.toml=build/signoff/shaper", "signoff/shaper_core.toml=build/signoff/shaper_core"]
@@ -49,8 +48,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    run_script(main)

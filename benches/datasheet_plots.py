@@ -1,7 +1,6 @@
 """Draws the datasheet's curves from the run folders of the last sign-off at tt_25C_1v80."""
 
 import argparse
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -14,7 +13,7 @@ import inl_post
 import plot_pulse
 import wakeup
 from shaper_measure import (MeasureError, inl_amplitudes, inl_residuals, measure_pulse, printed_figure, read_wrdata,
-                            rising_edge)
+                            rising_edge, run_script)
 from shaper_measure.datasheet import read_config
 
 RUNS = "build/signoff/shaper/spec/{bench}/tt_25C_1v80"
@@ -116,8 +115,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    run_script(main)

@@ -1,13 +1,12 @@
 """Linearity at out from the ten waveforms that inl.sp writes."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from shaper_measure import (MeasureError, count_capacitors, inl_amplitudes, inl_percent, measure_pulse, printed_figure,
-                            read_wrdata)
+from shaper_measure import (count_capacitors, inl_amplitudes, inl_percent, measure_pulse, printed_figure, read_wrdata,
+                            run_script)
 
 PULSE_START = 100e-9
 
@@ -38,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    run_script(main)

@@ -1,4 +1,4 @@
-from .errors import MeasureError
+from .errors import MeasureError, run_script
 from .logs import printed_count, printed_figure
 from .netlist import count_capacitors
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent, inl_residuals
@@ -33,6 +33,7 @@ __all__ = [
     "read_sim_output",
     "read_wrdata",
     "rising_edge",
+    "run_script",
     "row_cell",
     "wakeup_us",
 ]
