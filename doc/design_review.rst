@@ -103,9 +103,9 @@ limit was eased. The last column names the testbench or run that covers each fin
    * - R13
      - The power total was misadded, and the beta multiplier's currents rise 27 to 55% at ff_70C_1v90.
      - minor
-     - Budget corrected to 1.42 mA and 2.56 mW at tt. The fast-corner figure belongs in the datasheet,
-       which is not written yet.
-     - ``power`` at tt
+     - Budget corrected to 1.42 mA and 2.56 mW at tt. The datasheet gives the active power at each
+       corner from the power-down row's runs at 70 C (3.66 mW at ff_70C_1v90).
+     - ``power`` at tt and at 70 C at every corner; the datasheet's power section
    * - S1
      - The INL row divides by the 350 mV full scale of out. Measured at the core's sk node, where full scale
        is about 185 mV, a 1.7 mV deviation would print 0.49% for a true 0.92%.

@@ -27,7 +27,8 @@ buffer, hold drive and sequencer interface, which keep their junction areas and 
 schematic column comes from `signoff sim signoff/shaper.toml ... --schematic`, the same benches with every
 block as a schematic, and the drawn blocks without wire loads. signoff labels every whole-channel row
 "on the schematic", because the bias and the buffer are not drawn. Each cell gives the tt figure, then the
-worst corner or sample.
+worst corner or sample. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row's minimum,
+typical and maximum from the same run, with its curves.
 
 | row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
@@ -41,8 +42,8 @@ worst corner or sample.
 | the same over mismatch | 40 dB at least | 48.4 dB | 49.3 dB | met |
 | supply rejection at 10 MHz (stretch) | 30 dB at least | 25.9 dB; 24.6 dB ss | 26.5 dB; 25.1 dB ss | missed, stretch |
 | output noise, 1 kHz to 100 MHz, .noise estimate | 600 uV at most | 410 uV | 398 uV | met |
-| active power, logic as kit cells | 3.6 mW at most | not rerun with the cells | 2.57 mW; 2.71 mW sample | met |
-| power-down current at 70 C, logic as kit cells (stretch) | 1 uA at most | not rerun with the cells | 0.251 uA; 0.365 uA ff | met |
+| active power, logic as kit cells | 3.6 mW at most | not run with the cells | 2.57 mW; 2.71 mW sample | met |
+| power-down current at 70 C, logic as kit cells (stretch) | 1 uA at most | not run with the cells | 0.251 uA; 0.365 uA ff | met |
 | wake-up from en | 10 us at most | 3.6 us | 3.6 us | met |
 | phase margin, pole-zero stage | 45 deg at least | 67.2 deg; 66.8 ff | 55.7 deg; 54.1 ss | met |
 | phase margin, first-order stage | 45 deg at least | 69.4 deg; 68.4 ff | 59.5 deg; 57.1 ss | met |
@@ -85,9 +86,11 @@ setup slack is at the slow corner, and the worst hold slack is the clock-gating 
 The violations add the detailed router's DRC report and check_antennas.
 
 The power testbench runs the sequencer as kit cells at transistor level, synthesised from the RTL by
-`make rtl`, so power and power-down count the logic's current. Its power figures come from `signoff sim
-signoff/shaper.toml power` on the extracted core. The other transients run the logic under d_cosim, which
-draws no supply current. Noise is a .noise estimate, because ngspice devices are silent in transient.
+`make rtl`, so power and power-down count the logic's current. The other transients run the logic under
+d_cosim, which draws no supply current. The power-down row's runs at 70 C also give the active power at
+each corner: 2.87 mW at tt, 2.33 mW at ss_0C_1v70 and 3.66 mW at ff_70C_1v90, where the beta multiplier's
+currents rise (the specification bounds active power at tt alone). Noise is a .noise estimate, because
+ngspice devices are silent in transient.
 Rows that are not met, and the parts not built yet, are listed in `signoff/pending`. The full-scale pulse
 at each trim code (the pulse bench on the extracted core at tt_25C_1v80, as `make pulse` plots it):
 
@@ -119,8 +122,11 @@ ngspice, Icarus Verilog, Yosys, KLayout with its Python module, Magic, Netgen an
 | `make datasheet` | `doc/datasheet.md` and its curves, from the records that the last `make test` left in `build/signoff` |
 
 `make corners` runs every testbench at each of the three corners with `signoff sim` and writes the figures
-and row verdicts to `doc/corners.md`, with the rows that name tt alone marked at the other corners.
-`make gds` draws the core, and `make plots` draws its picture.
+and row verdicts to `doc/corners.md`, with the rows that name tt alone marked at the other corners. The
+committed record was made before the model, the logic's testbenches and the power testbench with the logic
+as kit cells, so it lacks their rows and gives the power-down current without the logic. The sign-off's
+records and the datasheet hold the current figures. `make gds` draws the core, and `make plots` draws its
+picture and the routed sequencer's.
 
 `make spectrum` runs the model bench at tt_25C_1v80 and, with the model card that it writes, pulse-height
 spectra of a synthetic 511 keV source through the model at 100 kcps and 1 Mcps. It records them in
