@@ -220,7 +220,9 @@ Run time of the power testbench
    The logic's 480 transistors nearly double the channel's, and their edges shorten the time step. One
    run of the power testbench takes 10.5 to 14 minutes on one core, against 2.3 minutes with d_cosim, and
    its limit is set to 60 minutes. Its twelve runs (typical, eight samples, three corners at 70 C) took
-   71 minutes on two cores.
+   71 minutes on two cores. In the whole sign-off on 8 cores the spec check rose from 16 to 35 minutes and
+   CI from 27 to 45 minutes, over the 30 minutes that CI aims at. The runs were left whole, because the
+   power rows need the settled active state and the settled sleep of one transient.
 
 Drawn core
 ----------
