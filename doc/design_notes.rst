@@ -362,3 +362,21 @@ Wake-up judged on the settled pulse's tail
    The wake-up bench first judged the baseline up to the end of the record, which includes the tail of the
    settled reference pulse. At the default code that tail is 2.6% at ss_0C_1v70, and the run failed. The
    baseline is now judged up to the settled pulse.
+
+Charge lost by a current source in the spectra
+   The spectra first drove the detector's RC with a PWL current source, and the pulses came out 0.2 to
+   0.4% short, because the source stops setting its next corner once it lands slightly off one. A PWL
+   voltage now drives a transconductance with 10 ps edges, and every run's input steps match the charge
+   put in within 0.003% (``make spectrum``).
+
+Time step of the spectra
+   With ngspice's default trtol the model's peak heights in a pulse train were 0.3 mV off, and a tighter
+   reltol changed nothing. At trtol = 0.03 they agree within 0.024 mV with a run ten times tighter.
+
+Time column of a long record
+   At the default nine digits the time column of a 300 us record stopped increasing near 40 us, and the
+   reader refused it. The spectrum decks set numdgt = 15.
+
+Misspelled model parameter
+   ngspice only warns of a card parameter that the model lacks and runs on with its default. The model
+   bench and the spectra fail on that warning.
