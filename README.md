@@ -118,7 +118,7 @@ ngspice, Icarus Verilog, Yosys, KLayout with its Python module, Magic, Netgen an
 |---|---|
 | `make pulse` | the full-scale pulse through the whole channel at tt_25C_1v80, at each trim code, with its plot in `doc/pulse_tt_25C_1v80.png` |
 | `make flow` | the sequencer through the OpenROAD flow in `build/flow`, printing its worst slacks and violations |
-| `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest); 45 minutes on 8 cores |
+| `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest); 40 to 45 minutes on 8 cores |
 | `make datasheet` | `doc/datasheet.md` and its curves, from the records that the last `make test` left in `build/signoff` |
 
 `make corners` runs every testbench at each of the three corners with `signoff sim` and writes the figures
@@ -130,7 +130,7 @@ picture and the routed sequencer's.
 
 `make test` runs longer than the 30 minutes that CI aims at, because each of the power testbench's twelve
 runs (typical, eight samples, three corners at 70 C) takes 10 to 14 minutes with the logic at transistor
-level; the sign-off's spec check took 35 of the 45 minutes. `make logic` runs the sequencer's testbench and
+level; the sign-off's spec check took 29 to 35 of those minutes. `make logic` runs the sequencer's testbench and
 reset test alone.
 
 `make spectrum` runs the model bench at tt_25C_1v80 and, with the model card that it writes, pulse-height
