@@ -55,8 +55,10 @@ xr12_30 r12_29 vg vss sky130_fd_pr__res_high_po w=2 l=5.89
 xc1 vg lp sky130_fd_pr__cap_mim_m3_1 w=15.015 l=15.015 m=2  $ 0.92 pF, first-order pole
 
 * trim switches, where the swing is a few mV
-xs11_t0 r11_b r11_a t0_b t0 vss trim_switch w=20
-xs11_t1 r11_a vg t1_b t1 vss trim_switch w=20
+* The r11 switches are twice as wide as the r12 switches, so each closed switch adds the same share of
+* its string and r12/r11 stays 2 at every code.
+xs11_t0 r11_b r11_a t0_b t0 vss trim_switch w=40
+xs11_t1 r11_a vg t1_b t1 vss trim_switch w=40
 xs12_t0 r12_b r12_a t0_b t0 vss trim_switch w=20
 xs12_t1 r12_a vg t1_b t1 vss trim_switch w=20
 

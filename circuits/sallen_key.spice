@@ -7,9 +7,9 @@
 xr21_1 lp r21_1 vss sky130_fd_pr__res_high_po w=2 l=3.47  $ 750 ohm at tt 25 C
 xr21_2 r21_1 r21_2 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr21_3 r21_2 r21_3 vss sky130_fd_pr__res_high_po w=2 l=3.47
-xr21_4 r21_3 r21_a vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_4 r21_3 r21_4c vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr21_5 r21_a r21_5 vss sky130_fd_pr__res_high_po w=2 l=3.47
-xr21_6 r21_5 r21_b vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr21_6 r21_5 r21_6c vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr21_7 r21_b r21_7 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr21_8 r21_7 r21_8 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr21_9 r21_8 r21_9 vss sky130_fd_pr__res_high_po w=2 l=3.47
@@ -24,9 +24,9 @@ xr21_15 r21_14 mid vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_1 mid r22_1 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_2 r22_1 r22_2 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_3 r22_2 r22_3 vss sky130_fd_pr__res_high_po w=2 l=3.47
-xr22_4 r22_3 r22_a vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_4 r22_3 r22_4c vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_5 r22_a r22_5 vss sky130_fd_pr__res_high_po w=2 l=3.47
-xr22_6 r22_5 r22_b vss sky130_fd_pr__res_high_po w=2 l=3.47
+xr22_6 r22_5 r22_6c vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_7 r22_b r22_7 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_8 r22_7 r22_8 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_9 r22_8 r22_9 vss sky130_fd_pr__res_high_po w=2 l=3.47
@@ -36,6 +36,15 @@ xr22_12 r22_11 r22_12 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_13 r22_12 r22_13 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_14 r22_13 r22_14 vss sky130_fd_pr__res_high_po w=2 l=3.47
 xr22_15 r22_14 skin vss sky130_fd_pr__res_high_po w=2 l=3.47
+
+* on-resistance of a closed switch in each segment
+* Each switched segment carries one switch's typical on-resistance more, so a closed switch takes out
+* r/6 or r/3 exactly. Without it the stage's time constants sat 6% long at code 00 against 0% at 11,
+* and the full scale moved 1.4% more over the codes.
+xr21_c1 r21_4c r21_a vss sky130_fd_pr__res_high_po w=4 l=1.36  $ 210 ohm at tt 25 C
+xr21_c0 r21_6c r21_b vss sky130_fd_pr__res_high_po w=4 l=1.36
+xr22_c1 r22_4c r22_a vss sky130_fd_pr__res_high_po w=4 l=1.36
+xr22_c0 r22_6c r22_b vss sky130_fd_pr__res_high_po w=4 l=1.36
 
 * c21 and c22 in equal units of 0.175 pF, 20 and 9, in one common-centroid array in a ring of
 * dummies. Nine and four units of 0.39 pF would miss c22 by 1.4%; 20:9 holds both within 0.1%.
