@@ -43,7 +43,7 @@ build/rtl/sequencer_cells.spice: build/rtl/sequencer.json synth/spice.py
 # drawn core, and its picture for the readme
 gds: build/gds/shaper_core.gds
 
-build/gds/shaper_core.gds: layout/shaper_core.py
+build/gds/shaper_core.gds: $(wildcard layout/*.py)
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/shaper_core.py $@
 
