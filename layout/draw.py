@@ -147,7 +147,7 @@ def gate_pad(cell, x1, x2, y1):
 
 
 def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body=None, tie=None,
-            dummy_tie=None):
+            dummy_tie=None, halves=None, bars=None):
     """
     One diffusion row of fingers at lower-left (x, y), finger width wf and length l.
     gates holds the gate net of each finger (None breaks the diffusion there) and strips the net
@@ -156,7 +156,10 @@ def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body
     diffusion. Dummy islands at both ends have every terminal tied on li to a met1 pad above.
     body ("top" or "bottom") adds a tap strip there with the dummies tied to it, and a pfet row
     gets its n-well round both. tie {net: y} runs that net's strips on met1 to a rail at y
-    instead of a bar, on a side without a strap; dummy_tie runs the dummy pads to y.
+    instead of a bar, on a side without a strap; dummy_tie runs the dummy pads to y. bars lists
+    the strip nets from the lowest bar up, in the order of the strips by default.
+    halves {net: "A" or "B"} names the two halves of a matched group by a gate or drain net; the
+    row is refused unless both halves have the same diffusion ends (BSIM4 sa and sb).
     Returns met1 boxes gate[net], dummy and body, met2 boxes strip[net], and well and box.
     """
     polarity, lvt = DEVICES[device]
@@ -175,7 +178,7 @@ def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body
     island = dummies * pitch + STRIP
     main_x = x + (island + ISLAND_GAP if dummies else 0)
     position = main_x
-    centers, gate_x, diffs = [], [], []
+    centers, gate_x, segment, diffs = [], [], [], []
     start = main_x
     for i in range(len(strips)):
         centers.append(position + STRIP / 2)
@@ -187,9 +190,12 @@ def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body
             start = position
         else:
             gate_x.append(position + STRIP)
+            segment.append(len(diffs))
             position += pitch
     main_x2 = position + STRIP
     diffs.append((start, y, main_x2, top))
+    if halves:
+        check_halves(gates, strips, halves, [(gx, gx + l, diffs[k]) for gx, k in zip(gate_x, segment)])
     islands = []
     if dummies:
         islands = [x, main_x2 + ISLAND_GAP]
@@ -254,7 +260,7 @@ def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body
         result["dummy"].append((px1, upper + 0.02, px2, upper + STRAP - 0.02))
 
     # met2 bars joining each strip net
-    nets = [net for net in dict.fromkeys(strips) if net not in tie]
+    nets = [net for net in bars or dict.fromkeys(strips) if net not in tie]
     count = len(nets)
     height = min(0.8, (wf - BAR_GAP * (count - 1)) / max(count, 1))
     assert height >= 0.32, "finger too narrow for the strip bars"
@@ -309,6 +315,27 @@ def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body
     return result
 
 
+def finger_half(nets, halves):
+    """the half that a finger's gate or diffusion nets name, None for a finger outside the group"""
+    named = set(halves[net] for net in nets if net in halves)
+    if len(named) > 1:
+        raise ValueError("a finger on %s belongs to both halves" % ", ".join(nets))
+    return named.pop() if named else None
+
+
+def check_halves(gates, strips, halves, fingers):
+    """both halves must hold the same set of distances from gate to diffusion end"""
+    ends = {"A": [], "B": []}
+    named = [(g, strips[i], strips[i + 1]) for i, g in enumerate(gates) if g is not None]
+    for nets, (x1, x2, diff) in zip(named, fingers):
+        half = finger_half(nets, halves)
+        if half:
+            ends[half].append(tuple(sorted((round(x1 - diff[0], 3), round(diff[2] - x2, 3)))))
+    if not ends["A"] or sorted(ends["A"]) != sorted(ends["B"]):
+        raise ValueError("halves %s see different diffusion ends: A %s, B %s" % (
+            sorted(halves), sorted(ends["A"]), sorted(ends["B"])))
+
+
 def row_width(l, fingers, dummies=1, breaks=0):
     """diffusion extent of a row of fingers with its dummy islands"""
     pitch = STRIP + l
@@ -330,21 +357,42 @@ def mos(cell, device, x, y, w, l, fingers, dummies=1, body=None, source_ends=Tru
     return row
 
 
-def mos_pair(cell, device, x, y, wf, l, units, pattern="ABBA", shared_gate=False, dummies=1, body=None,
+def balanced_order(units):
+    """
+    Unit order of a matched pair with the given units a half, | breaking the diffusion. Each
+    diffusion reads as its own mirror image with A and B exchanged, so both halves have the
+    same diffusion ends, and the centroids coincide from two units a half up.
+    """
+    if units % 4 == 0:
+        return "ABBABAAB" * (units // 4)
+    if units % 4 == 2:
+        return "ABBABAAB" * (units // 4) + ("|" if units > 2 else "") + "AB|BA"
+    if units == 1:
+        return "AB"
+    raise ValueError("no balanced order for %d units a half" % units)
+
+
+def mos_pair(cell, device, x, y, wf, l, units, order=None, shared_gate=False, dummies=1, body=None,
              **options):
     """
-    Two matched devices A and B in one row with a common source. Each unit is two fingers
-    around its own drain, and the units follow pattern repeated `units` times (ABBA gives a
-    common centroid, AB interdigitates). Terminals: s the common source and da, db (met2),
-    ga, gb (met1; gate A above and gate B below, or one strap when shared_gate).
+    Two matched devices A and B in one row with a common source, units of each. Each unit is
+    two fingers around its own drain, in the given order of A, B and | (a diffusion break),
+    balanced_order by default. Terminals: s the common source and da, db (met2), ga, gb (met1;
+    gate A above and gate B below, or one strap when shared_gate).
     """
-    order = (pattern * units)
+    order = order or balanced_order(units)
+    assert order.count("A") == order.count("B") == units
     gates, strips = [], ["s"]
     for unit in order:
+        if unit == "|":
+            gates.append(None)
+            strips.append("s")
+            continue
         gate = "g" if shared_gate else "g" + unit.lower()
         gates += [gate, gate]
         strips += ["d" + unit.lower(), "s"]
-    row = mos_row(cell, device, x, y, wf, l, gates, strips, dummies=dummies, body=body, **options)
+    row = mos_row(cell, device, x, y, wf, l, gates, strips, dummies=dummies, body=body,
+                  halves={"da": "A", "db": "B"}, bars=["s", "da", "db"], **options)
     row["s"] = row["strip"].get("s")
     row["da"] = row["strip"]["da"]
     row["db"] = row["strip"]["db"]

@@ -1,5 +1,5 @@
-from draw import (bar_to, box, bus_jumper, bus_to, cap_mim, centre, guard_ring, hwire, jump, label, mos_pair,
-                  mos_row, snap, supply_rail, vwire)
+from draw import (balanced_order, bar_to, box, bus_jumper, bus_to, cap_mim, centre, guard_ring, hwire, jump, label,
+                  mos_pair, mos_row, snap, supply_rail, vwire)
 
 TRACK = 0.32
 
@@ -39,17 +39,18 @@ def draw_opamp_fc(layout):
     tail_strips = ["vss" if i % 2 == 0 else "tail" for i in range(9)]
     tail = mos_row(cell, n, x_tail, y_na, 7, 1, ["ib"] * 8, tail_strips, tie={"vss": low}, dummy_tie=low)
     y_pair = 11.4
-    pair = mos_pair(cell, nlvt, x_tail, y_pair, 10, 1, 1, "ABBA")
+    pair = mos_pair(cell, nlvt, x_tail, y_pair, 10, 1, 2)
     ring_box = (pair["box"][0] - 0.4, pair["box"][1] - 0.4, pair["box"][2] + 0.4, pair["box"][3] + 0.4)
     ring = guard_ring(cell, *ring_box)
     x_tl = snap(ring_box[2] + 0.41 + 0.6)
     x_sm = x_tl + pitch
     x_mr = x_sm + pitch
 
-    # mirror sinks (one finger per unit, ABBA) and the nfet cascodes over them
+    # mirror sinks (one finger per unit, AB|BA) and the nfet cascodes over them
     x_sinks = x_mr + 0.6
-    sinks = mos_row(cell, n, x_sinks, y_na, 6, 2, ["mirror"] * 4,
-                    ["sink_mirror", "vss", "sink_out", "vss", "sink_mirror"], tie={"vss": low}, dummy_tie=low)
+    sinks = mos_row(cell, n, x_sinks, y_na, 6, 2, ["mirror", "mirror", None, "mirror", "mirror"],
+                    ["sink_mirror", "vss", "sink_out", "sink_out", "vss", "sink_mirror"], tie={"vss": low},
+                    dummy_tie=low, halves={"sink_mirror": "A", "sink_out": "B"})
     casc_n = mos_row(cell, n, x_sinks + 1.0, y_pair, 4, 0.5, ["casc_n", "casc_n", None, "casc_n", "casc_n"],
                      ["mirror", "sink_mirror", "mirror", "stage1", "sink_out", "stage1"], dummies=0)
     x_so = snap(sinks["box"][2] + 0.6)
@@ -68,11 +69,13 @@ def draw_opamp_fc(layout):
     y_pa = 31.5
     y_pb = 25.6
     y_rail = y_pa + 10 + 0.6
-    sources = ["fold_mirror", "vdd", "fold_out", "vdd", "fold_out", "vdd", "fold_mirror", "vdd"]
-    main_strips = ["vdd"] + sources * 2
-    main_strips += ["out", "vdd"] * 6
-    main = mos_row(cell, p, x_fo + 0.9, y_pa, 10, 1, ["bias_p"] * 28, main_strips,
-                   side={"bias_p": "bottom"}, tie={"vdd": y_rail + 0.2}, dummy_tie=y_rail + 0.2)
+    main_strips = ["vdd"]
+    for unit in balanced_order(4):
+        main_strips += ["fold_mirror" if unit == "A" else "fold_out", "vdd"]
+    main_strips += ["vdd"] + ["out", "vdd"] * 6
+    main = mos_row(cell, p, x_fo + 0.9, y_pa, 10, 1, ["bias_p"] * 16 + [None] + ["bias_p"] * 12, main_strips,
+                   side={"bias_p": "bottom"}, tie={"vdd": y_rail + 0.2}, dummy_tie=y_rail + 0.2,
+                   halves={"fold_mirror": "A", "fold_out": "B"})
     pb_strips = ["mirror", "fold_mirror", "mirror", "fold_mirror", "mirror",
                  "stage1", "fold_out", "stage1", "fold_out", "stage1"]
     casc_p = mos_row(cell, p, x_sinks + 1.0, y_pb, 4, 0.5, ["casc_p"] * 4 + [None] + ["casc_p"] * 4,

@@ -1,5 +1,5 @@
-from draw import (box, cap_mim, cuts, guard_ring, hwire, jump, label, mos, mos_pair, mos_row, supply_rail, via,
-                  vwire)
+from draw import (balanced_order, box, cap_mim, cuts, guard_ring, hwire, jump, label, mos, mos_pair, mos_row,
+                  supply_rail, via, vwire)
 
 WIRE = 0.3
 
@@ -65,12 +65,12 @@ def draw_ota_fc(layout):
     bias_strips = ["ib", "vss"] + ["tail", "vss"] * 6 + ["bias_p", "vss"]
     bias_n = mos_row(cell, n, 4.5, y_low, 4, 1, ["ib"] * 15, bias_strips, tie={"vss": rail_low},
                      dummy_tie=rail_low)
-    sinks = mos_row(cell, n, 32.0, y_low, 3, 3, ["mirror"] * 4,
-                    ["sink_mirror", "vss", "sink_out", "vss", "sink_mirror"], tie={"vss": rail_low},
-                    dummy_tie=rail_low)
+    sinks = mos_row(cell, n, 32.0, y_low, 3, 3, ["mirror", "mirror", None, "mirror", "mirror"],
+                    ["sink_mirror", "vss", "sink_out", "sink_out", "vss", "sink_mirror"], tie={"vss": rail_low},
+                    dummy_tie=rail_low, halves={"sink_mirror": "A", "sink_out": "B"})
 
-    # input pair, ABBA twice, in its guard ring
-    pair = mos_pair(cell, nlvt, 4.0, 8.5, 10, 1, 2, "ABBA")
+    # input pair in its guard ring, ending in A so that da leaves clear of the db bar
+    pair = mos_pair(cell, nlvt, 4.0, 8.5, 10, 1, 4, "BAABABBA")
     ring = guard_ring(cell, *[pair["box"][0] - 0.4, pair["box"][1] - 0.4,
                               pair["box"][2] + 0.4, pair["box"][3] + 0.4])
     for pad in pair["dummy"]:
@@ -92,14 +92,14 @@ def draw_ota_fc(layout):
     casc_p_mirror = mos(cell, p, 36.065, y_casc_p, 16, 0.5, 2, dummies=0, body="top", source_ends=False)
     casc_p_out = mos(cell, p, 42.41, y_casc_p, 16, 0.5, 2, dummies=0, body="top", source_ends=False)
 
-    # pmos current sources, ABBA BAAB, and their bias devices
+    # pmos current sources and their bias devices
     y_top = 23.2
     source_strips = ["vdd"]
-    for unit in "ABBABAAB":
+    for unit in balanced_order(4):
         source_strips += ["fold_mirror" if unit == "A" else "fold_out", "vdd"]
     bottom = {"bias_p": "bottom"}
     sources = mos_row(cell, p, 6.0, y_top, 10, 2, ["bias_p"] * 16, source_strips, side=bottom,
-                      tie={"vdd": rail_high}, dummy_tie=rail_high)
+                      tie={"vdd": rail_high}, dummy_tie=rail_high, halves={"fold_mirror": "A", "fold_out": "B"})
     bias_p_sources = mos_row(cell, p, 50.0, y_top, 3, 2, ["bias_p"] * 2, ["casc_n", "vdd", "casc_p"],
                              side=bottom, dummies=0, tie={"vdd": rail_high})
     diode_p = mos_row(cell, p, 56.5, y_top, 10.1, 2, ["bias_p"] * 2, ["vdd", "bias_p", "vdd"],
