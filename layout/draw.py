@@ -57,7 +57,6 @@ def via(cell, kind, x1, y1, x2, y2):
     box(cell, ABOVE[kind], x1, y1, x2, y2)
 
 
-
 def label(cell, metal, text, x, y, x1=None, y1=None, x2=None, y2=None):
     """a port: pin shape and text on the metal"""
     layout = cell.layout()
@@ -97,8 +96,6 @@ def union(*rects):
             max(r[2] for r in rects), max(r[3] for r in rects))
 
 
-
-
 def centre(rect):
     return (snap((rect[0] + rect[2]) / 2), snap((rect[1] + rect[3]) / 2))
 
@@ -125,8 +122,6 @@ def guard_ring(cell, x1, y1, x2, y2, width=0.41):
     return [bottom, top, left, right]
 
 
-
-
 def supply_rail(cell, kind, x1, x2, y1, y2, tap_span=None):
     """supply rail on met1 with its tap strip inside (tap_span gives its ends), implant kept within the metal"""
     box(cell, "met1", x1, y1, x2, y2)
@@ -147,7 +142,7 @@ def gate_pad(cell, x1, x2, y1):
 
 
 def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body=None, tie=None,
-            dummy_tie=None, halves=None, bars=None):
+            dummy_tie=None, bars=None, group=None, halves=None):
     """
     One diffusion row of fingers at lower-left (x, y), finger width wf and length l.
     gates holds the gate net of each finger (None breaks the diffusion there) and strips the net
@@ -159,7 +154,8 @@ def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body
     instead of a bar, on a side without a strap; dummy_tie runs the dummy pads to y. bars lists
     the strip nets from the lowest bar up, in the order of the strips by default.
     halves {net: "A" or "B"} names the two halves of a matched group by a gate or drain net; the
-    row is refused unless both halves have the same diffusion ends (BSIM4 sa and sb).
+    row is refused unless both halves have the same diffusion ends (BSIM4 sa and sb), and the
+    fingers are recorded under group for the finger table.
     Returns met1 boxes gate[net], dummy and body, met2 boxes strip[net], and well and box.
     """
     polarity, lvt = DEVICES[device]
@@ -195,7 +191,7 @@ def mos_row(cell, device, x, y, wf, l, gates, strips, side=None, dummies=1, body
     main_x2 = position + STRIP
     diffs.append((start, y, main_x2, top))
     if halves:
-        check_halves(gates, strips, halves, [(gx, gx + l, diffs[k]) for gx, k in zip(gate_x, segment)])
+        match(cell, device, group, gates, strips, halves, [(gx, gx + l, diffs[k]) for gx, k in zip(gate_x, segment)])
     islands = []
     if dummies:
         islands = [x, main_x2 + ISLAND_GAP]
@@ -323,17 +319,58 @@ def finger_half(nets, halves):
     return named.pop() if named else None
 
 
-def check_halves(gates, strips, halves, fingers):
-    """both halves must hold the same set of distances from gate to diffusion end"""
+# fingers of the matched groups by cell name, for the finger table
+MATCHED = {}
+
+
+def match(cell, device, group, gates, strips, halves, fingers):
+    """
+    Records the fingers of a matched group, given as (x1, x2, diffusion box), and refuses the
+    group unless both halves hold the same distances from gate to diffusion end.
+    """
+    assert group, "a matched row needs a group name"
     ends = {"A": [], "B": []}
     named = [(g, strips[i], strips[i + 1]) for i, g in enumerate(gates) if g is not None]
     for nets, (x1, x2, diff) in zip(named, fingers):
         half = finger_half(nets, halves)
         if half:
             ends[half].append(tuple(sorted((round(x1 - diff[0], 3), round(diff[2] - x2, 3)))))
+            record = {"group": group, "half": half, "device": device, "gate": (x1, diff[1], x2, diff[3])}
+            MATCHED.setdefault(cell.name, []).append(record)
     if not ends["A"] or sorted(ends["A"]) != sorted(ends["B"]):
-        raise ValueError("halves %s see different diffusion ends: A %s, B %s" % (
-            sorted(halves), sorted(ends["A"]), sorted(ends["B"])))
+        raise ValueError("%s halves see different diffusion ends: A %s, B %s" % (
+            group, sorted(ends["A"]), sorted(ends["B"])))
+
+
+def finger_table(layout):
+    """
+    Every finger of the matched groups, measured on the drawn diffusion and poly of its cell:
+    block, group, half, device, finger (from the left), w, l, and sa and sb, the distances from
+    the gate to the diffusion ends (um).
+    """
+    rows = []
+    for name, records in MATCHED.items():
+        cell = layout.cell(name)
+        diff = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged()
+        poly = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["poly"]))).merged()
+        gates = diff & poly
+        count = {}
+        for record in sorted(records, key=lambda item: (item["group"], item["gate"][0])):
+            centre_x, centre_y = (int(round(v / layout.dbu)) for v in centre(record["gate"]))
+            spot = db.Region(db.Box(centre_x, centre_y, centre_x + 1, centre_y + 1))
+            found = [list(region.interacting(spot).each()) for region in (gates, diff)]
+            if any(len(shapes) != 1 or not shapes[0].is_box() for shapes in found):
+                raise ValueError("%s %s: no single rectangular gate at (%.3f, %.3f)" % (
+                    name, record["group"], centre_x * layout.dbu, centre_y * layout.dbu))
+            gate, channel = (shapes[0].bbox() for shapes in found)
+            finger = count.get(record["group"], 0)
+            count[record["group"]] = finger + 1
+            rows.append({"block": name, "group": record["group"], "half": record["half"],
+                         "device": record["device"], "finger": finger,
+                         "w_um": round(gate.height() * layout.dbu, 3), "l_um": round(gate.width() * layout.dbu, 3),
+                         "sa_um": round((gate.left - channel.left) * layout.dbu, 3),
+                         "sb_um": round((channel.right - gate.right) * layout.dbu, 3)})
+    return rows
 
 
 def row_width(l, fingers, dummies=1, breaks=0):
@@ -373,7 +410,7 @@ def balanced_order(units):
 
 
 def mos_pair(cell, device, x, y, wf, l, units, order=None, shared_gate=False, dummies=1, body=None,
-             **options):
+             group="pair", **options):
     """
     Two matched devices A and B in one row with a common source, units of each. Each unit is
     two fingers around its own drain, in the given order of A, B and | (a diffusion break),
@@ -392,7 +429,7 @@ def mos_pair(cell, device, x, y, wf, l, units, order=None, shared_gate=False, du
         gates += [gate, gate]
         strips += ["d" + unit.lower(), "s"]
     row = mos_row(cell, device, x, y, wf, l, gates, strips, dummies=dummies, body=body,
-                  halves={"da": "A", "db": "B"}, bars=["s", "da", "db"], **options)
+                  bars=["s", "da", "db"], group=group, halves={"da": "A", "db": "B"}, **options)
     row["s"] = row["strip"].get("s")
     row["da"] = row["strip"]["da"]
     row["db"] = row["strip"]["db"]

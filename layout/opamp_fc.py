@@ -50,7 +50,7 @@ def draw_opamp_fc(layout):
     x_sinks = x_mr + 0.6
     sinks = mos_row(cell, n, x_sinks, y_na, 6, 2, ["mirror", "mirror", None, "mirror", "mirror"],
                     ["sink_mirror", "vss", "sink_out", "sink_out", "vss", "sink_mirror"], tie={"vss": low},
-                    dummy_tie=low, halves={"sink_mirror": "A", "sink_out": "B"})
+                    dummy_tie=low, group="sinks", halves={"sink_mirror": "A", "sink_out": "B"})
     casc_n = mos_row(cell, n, x_sinks + 1.0, y_pair, 4, 0.5, ["casc_n", "casc_n", None, "casc_n", "casc_n"],
                      ["mirror", "sink_mirror", "mirror", "stage1", "sink_out", "stage1"], dummies=0)
     x_so = snap(sinks["box"][2] + 0.6)
@@ -75,7 +75,7 @@ def draw_opamp_fc(layout):
     main_strips += ["vdd"] + ["out", "vdd"] * 6
     main = mos_row(cell, p, x_fo + 0.9, y_pa, 10, 1, ["bias_p"] * 16 + [None] + ["bias_p"] * 12, main_strips,
                    side={"bias_p": "bottom"}, tie={"vdd": y_rail + 0.2}, dummy_tie=y_rail + 0.2,
-                   halves={"fold_mirror": "A", "fold_out": "B"})
+                   group="sources", halves={"fold_mirror": "A", "fold_out": "B"})
     pb_strips = ["mirror", "fold_mirror", "mirror", "fold_mirror", "mirror",
                  "stage1", "fold_out", "stage1", "fold_out", "stage1"]
     casc_p = mos_row(cell, p, x_sinks + 1.0, y_pb, 4, 0.5, ["casc_p"] * 4 + [None] + ["casc_p"] * 4,

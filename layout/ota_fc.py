@@ -67,7 +67,8 @@ def draw_ota_fc(layout):
                      dummy_tie=rail_low)
     sinks = mos_row(cell, n, 32.0, y_low, 3, 3, ["mirror", "mirror", None, "mirror", "mirror"],
                     ["sink_mirror", "vss", "sink_out", "sink_out", "vss", "sink_mirror"], tie={"vss": rail_low},
-                    dummy_tie=rail_low, halves={"sink_mirror": "A", "sink_out": "B"})
+                    dummy_tie=rail_low, group="sinks",
+                    halves={"sink_mirror": "A", "sink_out": "B"})
 
     # input pair in its guard ring, ending in A so that da leaves clear of the db bar
     pair = mos_pair(cell, nlvt, 4.0, 8.5, 10, 1, 4, "BAABABBA")
@@ -99,7 +100,8 @@ def draw_ota_fc(layout):
         source_strips += ["fold_mirror" if unit == "A" else "fold_out", "vdd"]
     bottom = {"bias_p": "bottom"}
     sources = mos_row(cell, p, 6.0, y_top, 10, 2, ["bias_p"] * 16, source_strips, side=bottom,
-                      tie={"vdd": rail_high}, dummy_tie=rail_high, halves={"fold_mirror": "A", "fold_out": "B"})
+                      tie={"vdd": rail_high}, dummy_tie=rail_high, group="sources",
+                      halves={"fold_mirror": "A", "fold_out": "B"})
     bias_p_sources = mos_row(cell, p, 50.0, y_top, 3, 2, ["bias_p"] * 2, ["casc_n", "vdd", "casc_p"],
                              side=bottom, dummies=0, tie={"vdd": rail_high})
     diode_p = mos_row(cell, p, 56.5, y_top, 10.1, 2, ["bias_p"] * 2, ["vdd", "bias_p", "vdd"],

@@ -1,8 +1,10 @@
+import csv
+import os
 import sys
 
 import klayout.db as db
 
-from draw import box, hwire, jump, label, pins, place, snap, vwire
+from draw import box, finger_table, hwire, jump, label, pins, place, snap, vwire
 from lpf1 import draw_lpf_caps, draw_lpf_strings
 from opamp_fc import draw_opamp_fc
 from ota_fc import draw_ota_fc
@@ -16,6 +18,7 @@ STRAP_WIDTH = 2.0        # vss strap width on met4
 GAP = 6.0          # space between the stage columns, vss strap in the middle
 MARGIN = 7.0       # left and right edges of the core
 METALS = ["met1", "met2", "met3", "met4"]
+FINGER_COLUMNS = ["block", "group", "half", "device", "finger", "w_um", "l_um", "sa_um", "sb_um"]
 
 # column plans: amplifier pin nets, channel order left of the amplifier (left to right) and right
 # of it, offsets of the passives from the amplifier's left edge, and orientation.
@@ -51,7 +54,6 @@ BUS = ["vbl", "hold", "hold_b", "ib_pz", "ib_lp", "ib_sk"]
 G2 = {"pz_ins": 0, "pz": 1, "pz_vg": 2, "lp": 0, "lp_vg": 1,
            "sk_skin": 0, "hold_b": 0, "sk_mid": 1, "sk": 2}
 SHARED = ["t0", "t0_b", "t1", "t1_b", "hold", "vbl"]
-
 
 
 def draw_shaper_core(layout):
@@ -272,4 +274,11 @@ if __name__ == "__main__":
     top = draw_shaper_core(layout)
     options = db.SaveLayoutOptions()
     options.select_cell(top.cell_index())
-    layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/shaper_core.gds", options)
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/shaper_core.gds"
+    layout.write(path, options)
+
+    # the matched fingers as drawn, for the stress testbench
+    with open(os.path.splitext(path)[0] + ".fingers.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, FINGER_COLUMNS)
+        writer.writeheader()
+        writer.writerows(finger_table(layout))

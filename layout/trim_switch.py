@@ -1,5 +1,3 @@
-import klayout.db as db
-
 from draw import box, drop, hwire, jump, label, mos, pins, place, row_width, snap, supply_rail, via
 
 # trim switch gates and hold lines, at the same height in every string cell

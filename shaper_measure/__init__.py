@@ -5,12 +5,14 @@ from .linearity import FULL_SCALE, inl_amplitudes, inl_percent, inl_residuals
 from .record import read_sim_output, row_cell
 from .pulse import PulseFigures, measure_pulse, rising_edge
 from .spectrum import Photopeak, TrainHeights, input_steps, measure_train, photopeak, pileup_classes
+from .stress import Finger, group_fingers, read_fingers, referred_offset_mv, worst_offset
 from .trim import TrimChoice, choose_trim
 from .wakeup import ReadyCheck, check_ready, wakeup_us
 from .wrdata import read_wrdata
 
 __all__ = [
     "FULL_SCALE",
+    "Finger",
     "MeasureError",
     "Photopeak",
     "PulseFigures",
@@ -20,6 +22,7 @@ __all__ = [
     "check_ready",
     "choose_trim",
     "count_capacitors",
+    "group_fingers",
     "inl_amplitudes",
     "inl_percent",
     "inl_residuals",
@@ -30,10 +33,13 @@ __all__ = [
     "pileup_classes",
     "printed_count",
     "printed_figure",
+    "read_fingers",
     "read_sim_output",
     "read_wrdata",
+    "referred_offset_mv",
     "rising_edge",
     "run_script",
     "row_cell",
     "wakeup_us",
+    "worst_offset",
 ]
