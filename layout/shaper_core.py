@@ -50,10 +50,11 @@ STAGES = [
 G1 = {"in": 0, "pz_ins": 1, "pz_vg": 2, "pz_drive": 3, "pz": 4,
            "lp_vg": 0, "lp_drive": 1, "lp": 2,
            "sk_mid": 0, "sk_skin": 1, "sk": 3, "sk_drive": 0}
-BUS = ["vbl", "hold", "hold_b", "ib_pz", "ib_lp", "ib_sk"]
+# A vss track keeps the hold lines' edges off the bias lines and off vbl, the reference of every stage.
+BUS = ["hold_b", "hold", "vss", "ib_sk", "ib_lp", "ib_pz", "vbl"]
 G2 = {"pz_ins": 0, "pz": 1, "pz_vg": 2, "lp": 0, "lp_vg": 1,
            "sk_skin": 0, "hold_b": 0, "sk_mid": 1, "sk": 2}
-SHARED = ["t0", "t0_b", "t1", "t1_b", "hold", "vbl"]
+SHARED = ["vbl", "t0", "t0_b", "t1", "hold", "t1_b"]
 
 
 def draw_shaper_core(layout):
@@ -209,7 +210,7 @@ def draw_shaper_core(layout):
         label(top, "met2", net, 0.25, y, 0, y - 0.2, 0.5, y + 0.2)
 
     # the bus from the left edge, hold and vbl joined to their channel tracks in the margin on met4
-    margin_x = {"hold": 3.8, "vbl": 5.0}
+    margin_x = {"hold": 3.3, "vbl": 6.0}
     for net, (low, high) in bus_reach.items():
         start = margin_x.get(net, WIRE / 2)
         net_hwire("met3", net, start, high, bus_y[net])
@@ -228,6 +229,8 @@ def draw_shaper_core(layout):
     for x in straps:
         net_box("met4", "vss", x - STRAP_WIDTH / 2, 0, x + STRAP_WIDTH / 2, core_top)
         net_jump("vss", x, 0.33, "met1", "met4")
+        net_jump("vss", x, bus_y["vss"], "met3", "met4")
+    net_hwire("met3", "vss", WIRE / 2, core_right - WIRE / 2, bus_y["vss"])
     for k, column in enumerate(placed):
         for part in ("amp", "caps"):
             rail = column[part]["vss"]

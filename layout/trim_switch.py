@@ -1,7 +1,8 @@
 from draw import box, drop, hwire, jump, label, mos, pins, place, row_width, snap, supply_rail, via
 
-# trim switch gates and hold lines, at the same height in every string cell
-STRING_GATES = ["t0", "t0_b", "t1", "t1_b", "hold", "vbl"]
+# trim switch gates and hold lines, at the same height in every string cell; vbl takes the lowest
+# track and hold lies between static trim lines, away from it
+STRING_GATES = ["vbl", "t0", "t0_b", "t1", "hold", "t1_b"]
 STRING_CHANNEL_Y = 15.6
 
 
