@@ -4,7 +4,7 @@ CORNER ?= tt_25C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all setup rtl model logic gds flow plots pulse spectrum corners datasheet test signoff pytest clean
+.PHONY: all setup rtl model logic gds flow plots pulse spectrum corners overload pulse-plot datasheet test signoff pytest clean
 
 all: pulse
 
@@ -64,10 +64,15 @@ doc/layout_shaper_core.png: build/gds/shaper_core.gds layout/plot_layout.py
 doc/layout_sequencer.png: $(FLOW_GDS) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@ 500
 
-# full-scale pulse at one corner, with its plot
+# full-scale pulse at one corner, with its plot in build/
 pulse: setup rtl model gds
 	signoff sim signoff/shaper.toml pulse --corner $(CORNER)
-	PYTHONPATH=. $(PYTHON) benches/plot_pulse.py build/signoff/shaper.sim.pulse/spec/pulse/$(CORNER) doc/pulse_$(CORNER).png
+	PYTHONPATH=. $(PYTHON) benches/plot_pulse.py build/signoff/shaper.sim.pulse/spec/pulse/$(CORNER) build/pulse_$(CORNER).png
+
+# the readme's pulse plot, from a pulse run at typical
+pulse-plot: setup rtl model gds
+	signoff sim signoff/shaper.toml pulse --corner tt_25C_1v80
+	PYTHONPATH=. $(PYTHON) benches/plot_pulse.py build/signoff/shaper.sim.pulse/spec/pulse/tt_25C_1v80 doc/pulse_tt_25C_1v80.png
 
 # pulse-height spectra through the model with the card that the model bench fits, recorded in doc/spectrum.md
 MODEL_CARD := build/signoff/shaper.sim.model/spec/model/$(CORNER)/model_card.spice
@@ -80,6 +85,10 @@ spectrum: setup rtl model gds
 # every testbench at every corner, recorded in doc/corners.md
 corners: setup rtl model gds
 	PYTHONPATH=. $(PYTHON) benches/record_corners.py
+
+# overload recovery at every corner, recorded in doc/overload.md
+overload: setup rtl model gds
+	PYTHONPATH=. $(PYTHON) benches/record_overload.py
 
 # datasheet and its curves from the last sign-off's records in build/signoff
 datasheet: setup

@@ -8,13 +8,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from shaper_measure import read_wrdata
+from shaper_measure import printed_figure, read_wrdata, run_script
 
 PULSE_START = 5.5e-6
 
 
 def main(run_dir, png):
+    # the run folder is spec/pulse/CORNER, and its command log says which view of the core ran
+    corner = Path(run_dir).name
+    caps = printed_figure((Path(run_dir) / "command.log").read_text(), "core_caps")
+    view = f"core extracted ({caps:.0f} wiring capacitors)" if caps > 0 else "schematic"
     figure, (full, tail) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    full.set_title(f"full-scale pulse at each trim code, {corner}, {view}", fontsize=9)
     for code in ("00", "01", "10", "11"):
         waves = read_wrdata(Path(run_dir) / f"code{code}" / "waves.txt", ["v(in)", "v(out)", "v(ready)"])
         time = (waves["time"] - PULSE_START) * 1e9
@@ -35,4 +40,4 @@ def main(run_dir, png):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    run_script(lambda: main(sys.argv[1], sys.argv[2]))

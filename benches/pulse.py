@@ -1,7 +1,7 @@
 """Trim search at one corner: the full-scale pulse through the whole channel at each code."""
 
 from channel import Stimulus, run_bench, simulate
-from shaper_measure import choose_trim, measure_pulse
+from shaper_measure import choose_trim, code_spread_pct, measure_pulse
 
 PULSE_START = 5.5e-6
 FULL_SCALE_INPUT = 0.3
@@ -28,6 +28,8 @@ def main():
     print(f"tail_pct = {chosen.tail_pct:.4g}")
     print(f"fullscale_mv = {chosen.peak_height * 1e3:.4g}")
     print(f"tail_untrimmed_pct = {figures[DEFAULT_CODE].tail_pct:.4g}")
+    spread = code_spread_pct({name: figure.peak_height for name, figure in figures.items()})
+    print(f"fullscale_spread_pct = {spread:.4g}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from channel import Stimulus, run_bench, simulate
-from shaper_measure import check_ready, measure_pulse, rising_edge, wakeup_us
+from shaper_measure import check_ready, measure_pulse, release_excursion, rising_edge, wakeup_us
 
 EN_RISE = 0.1e-6
 EN_EDGE = 2e-9
@@ -16,7 +16,7 @@ RECORD_AFTER_PULSE = 1.2e-6
 
 def pulse_run(name, start):
     stimulus = Stimulus(en_rise=EN_RISE, pulse_start=start, pulse_amp=TEST_AMPLITUDE, stop=start + RECORD_AFTER_PULSE,
-                        save=("in", "out", "ready", "en"))
+                        save=("in", "out", "ready", "en", "xdut.hold"))
     waves = simulate(stimulus, name)
     figures = measure_pulse(waves["time"], waves["v(in)"], waves["v(out)"], start, baseline_window=100e-9)
     return waves, figures
@@ -32,6 +32,13 @@ def main():
     ready_rise = rising_edge(time, reference["v(ready)"], vdd / 2)
     quiet = (time >= SETTLED_PULSE - 0.5e-6) & (time < SETTLED_PULSE)
     settled_baseline = float(np.mean(out[quiet]))
+
+    # out's excursion at hold release, for the datasheet
+    release = release_excursion(time, out, reference["v(xdut.hold)"], vdd / 2, settled_baseline, SETTLED_PULSE)
+    print(f"release_us = {(release.time - en_rise) * 1e6:.4g}")
+    print(f"release_low_mv = {release.low_mv:.4g}")
+    print(f"release_high_mv = {release.high_mv:.4g}")
+    print(f"release_settle_us = {release.settle_us:.4g}")
 
     # a pulse at ready's rising edge, and one a microsecond earlier
     at_ready, ready_figures = pulse_run("at_ready", ready_rise)

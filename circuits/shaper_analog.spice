@@ -15,8 +15,9 @@ xt1b trim1 vss vss vdd vdd t1_b_drive sky130_fd_sc_hd__inv_2
 xt1p t1_b_drive vss vss vdd vdd t1_drive sky130_fd_sc_hd__inv_2
 
 * trim line filters
-* The lines are static, so each gets a 500 Hz low-pass to vss. A high line is vdd through the
-* inverter, and its ripple reached the strings through the switch gates (3 dB of rejection at 1 MHz).
+* A high line is vdd through the inverter, and its ripple reached the strings through the switch gates
+* (3 dB of rejection at 1 MHz). Each line gets a 530 kHz low-pass to vss (0.3 us), which a code change
+* between spills settles through in about 2 us.
 xrt0 t0_drive t0 vss sky130_fd_pr__res_high_po w=0.35 l=300  $ 300 k
 xrt0b t0_b_drive t0_b vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrt1 t1_drive t1 vss sky130_fd_pr__res_high_po w=0.35 l=300

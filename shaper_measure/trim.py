@@ -52,3 +52,27 @@ def choose_trim(figures):
     tied = sorted(code for code, (tail, _) in table.items() if tail - smallest <= TAIL_TIE_PCT + 1e-9)
     best = min(tied, key=lambda code: (abs(table[code][1] - PEAKING_TARGET_NS), table[code][0], code))
     return TrimChoice(code=best, tail_pct=table[best][0], peaking_ns=table[best][1], tied=tuple(tied))
+
+
+def code_spread_pct(heights):
+    """Full-scale spread over the trim codes, (max - min) over their mean in percent.
+
+    heights maps every code to its full-scale peak height.
+    """
+    table = {}
+    for code, height in heights.items():
+        name = _code_name(code)
+        if name in table:
+            raise MeasureError(f"trim code {name} given twice")
+        try:
+            value = float(height)
+        except (TypeError, ValueError):
+            raise MeasureError(f"full scale of code {name} is not a number: {height!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"full scale of code {name} is not a positive height: {value}")
+        table[name] = value
+    missing = [code for code in CODES if code not in table]
+    if missing:
+        raise MeasureError(f"no full scale for trim codes {', '.join(missing)}")
+    values = list(table.values())
+    return 100 * (max(values) - min(values)) / (sum(values) / len(values))

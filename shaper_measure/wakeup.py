@@ -10,6 +10,14 @@ PEAK_TOLERANCE_PCT = 1.0
 
 
 @dataclass(frozen=True)
+class Release:
+    time: float
+    low_mv: float
+    high_mv: float
+    settle_us: float
+
+
+@dataclass(frozen=True)
 class ReadyCheck:
     pulse_start: float
     peak_error_pct: float
@@ -98,3 +106,49 @@ def check_ready(ready_rise, pulses, settled_peak, time, out, settled_baseline, m
                            f"{baseline_error * 1e3:+.2f} mV")
     return ReadyCheck(pulse_start=float(start), peak_error_pct=peak_error, baseline_error_mv=baseline_error * 1e3)
 
+
+
+def release_excursion(time, out, hold, level, settled_baseline, stop, tolerance=BASELINE_TOLERANCE):
+    """out's excursion from settled_baseline after hold is released, up to stop.
+
+    Release is hold's first fall through level after it has been above it.
+    Returns the release time, the most negative and most positive excursion
+    in mV (each 0 where out never goes that way), and the time in us from
+    release until out last lies outside settled_baseline +- tolerance.
+    """
+    time, (out, hold) = _as_waveforms(time, out, hold)
+    held = np.flatnonzero(hold >= level)
+    if held.size == 0:
+        raise MeasureError(f"hold never rises to {level:.4g} V")
+    low = np.flatnonzero((hold < level) & (np.arange(len(time)) > held[0]))
+    if low.size == 0:
+        raise MeasureError("hold is never released")
+    index = int(low[0])
+    t0, t1, y0, y1 = time[index - 1], time[index], hold[index - 1], hold[index]
+    release = float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+    if not release < stop <= time[-1]:
+        raise MeasureError(f"stop {stop:.6g} s must lie after the release at {release:.6g} s and inside the record")
+
+    excursion = out[(time >= release) & (time <= stop)] - settled_baseline
+    settle = settle_time(time, out, settled_baseline, release, stop, tolerance)
+    return Release(time=release, low_mv=float(min(np.min(excursion), 0.0)) * 1e3,
+                   high_mv=float(max(np.max(excursion), 0.0)) * 1e3, settle_us=settle * 1e6)
+
+
+def settle_time(time, wave, reference, start, stop, tolerance=BASELINE_TOLERANCE):
+    """Time from start until wave last lies outside reference +- tolerance, up to stop.
+
+    The wave must be inside the band at stop.
+    """
+    time, (wave,) = _as_waveforms(time, wave)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"start {start:.6g} s and stop {stop:.6g} s must lie in order inside the record")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("fewer than 3 samples between start and stop")
+    error = wave[window] - reference
+    outside = np.abs(error) > tolerance
+    if outside[-1]:
+        raise MeasureError(f"the wave is {error[-1] * 1e3:+.2f} mV off its reference at stop")
+    last = float(time[window][outside][-1]) if np.any(outside) else start
+    return last - start

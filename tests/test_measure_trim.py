@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from shaper_measure import MeasureError, choose_trim
+from shaper_measure import MeasureError, choose_trim, code_spread_pct
 
 
 def figures(*rows):
@@ -85,3 +85,41 @@ def test_same_code_twice_fails():
     table[1] = SimpleNamespace(tail_pct=0.3, peaking_ns=92)
     with pytest.raises(MeasureError, match="twice"):
         choose_trim(table)
+
+
+@pytest.mark.parametrize("heights, spread", [
+    ({"00": 340.0, "01": 350.0, "10": 355.0, "11": 355.0}, 100 * 15 / 350.0),
+    ({"00": 0.350, "01": 0.350, "10": 0.350, "11": 0.350}, 0.0),
+    ({0: 300.0, 1: 400.0, 2: 350.0, 3: 350.0}, 100 * 100 / 350.0),
+])
+def test_code_spread_known_answers(heights, spread):
+    assert code_spread_pct(heights) == pytest.approx(spread, rel=1e-9)
+    assert code_spread_pct(reversed_order(heights)) == pytest.approx(spread, rel=1e-9)
+
+
+def test_code_spread_scales_with_the_difference_not_the_level():
+    narrow = {"00": 345.0, "01": 350.0, "10": 350.0, "11": 355.0}
+    wide = {"00": 340.0, "01": 350.0, "10": 350.0, "11": 360.0}
+    assert code_spread_pct(wide) == pytest.approx(2 * code_spread_pct(narrow), rel=1e-9)
+    assert code_spread_pct({code: 2 * value for code, value in narrow.items()}) == pytest.approx(
+        code_spread_pct(narrow), rel=1e-9)
+
+
+def test_code_spread_is_positive_whichever_code_is_high():
+    rising = {"00": 340.0, "01": 345.0, "10": 350.0, "11": 355.0}
+    falling = {"00": 355.0, "01": 350.0, "10": 345.0, "11": 340.0}
+    assert code_spread_pct(rising) > 0
+    assert code_spread_pct(rising) == pytest.approx(code_spread_pct(falling), rel=1e-9)
+
+
+@pytest.mark.parametrize("heights", [
+    {"00": 340.0, "01": 350.0, "10": 355.0},
+    {"00": 340.0, "01": 350.0, "10": 355.0, "11": float("nan")},
+    {"00": 340.0, "01": 350.0, "10": 355.0, "11": -350.0},
+    {"00": 340.0, "01": 350.0, "10": 355.0, "11": "garbled"},
+    {"00": 340.0, "01": 350.0, "10": 355.0, "11": 350.0, "12": 350.0},
+    {"00": 340.0, 0: 340.0, "01": 350.0, "10": 355.0, "11": 350.0},
+])
+def test_code_spread_refuses_missing_or_garbled_heights(heights):
+    with pytest.raises(MeasureError):
+        code_spread_pct(heights)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from shaper_measure import MeasureError, check_ready, rising_edge, wakeup_us
+from shaper_measure import MeasureError, check_ready, release_excursion, rising_edge, settle_time, wakeup_us
 
 EN_RISE = 1e-6
 SETTLED_BASELINE = 0.9
@@ -148,3 +148,92 @@ def test_rising_edge_that_never_comes():
     time = np.linspace(0.0, 10e-6, 101)
     with pytest.raises(MeasureError):
         rising_edge(time, np.zeros_like(time), 0.9)
+
+
+def release_record(low=-0.45, high=0.164, settle=0.1e-6, release=3e-6, stop=6e-6):
+    """hold high from 1 ns, released at release; out dips by low, swings to high 0.2 us
+    later, and settles back with time constant settle"""
+    t = np.arange(0.0, stop, 1e-9)
+    hold = np.where((t >= 1e-9) & (t < release), 1.8, 0.0)
+    after = np.clip(t - release, 0.0, None)
+    dip = low * np.exp(-((after - 0.05e-6) / 0.03e-6) ** 2)
+    swing = high * np.exp(-((after - 0.25e-6) / 0.05e-6) ** 2)
+    tail = 0.01 * np.exp(-after / settle) * (t >= release)
+    return t, SETTLED_BASELINE + dip + swing + tail, hold
+
+
+def test_release_excursion_known_answer():
+    t, out, hold = release_record()
+    found = release_excursion(t, out, hold, 0.9, SETTLED_BASELINE, 5.5e-6)
+    assert found.time == pytest.approx(3e-6, abs=2e-9)
+    # the dip sits 0.05 us after release, on 10 mV of settling tail
+    assert found.low_mv == pytest.approx(-450 + 10 * np.exp(-0.5), rel=0.005)
+    assert found.high_mv == pytest.approx(164, rel=0.02)
+    # the swing falls inside 2 mV about 0.37 us after release
+    assert 0.3 < found.settle_us < 0.45
+
+
+def test_release_excursion_keeps_the_signs_apart():
+    t, out, hold = release_record(low=-0.1, high=0.3)
+    found = release_excursion(t, out, hold, 0.9, SETTLED_BASELINE, 5.5e-6)
+    assert found.low_mv == pytest.approx(-100 + 10 * np.exp(-0.5), rel=0.005)
+    assert found.high_mv == pytest.approx(300, rel=0.01)
+    t, out, hold = release_record(low=0.0, high=0.0)
+    found = release_excursion(t, out, hold, 0.9, SETTLED_BASELINE, 5.5e-6)
+    assert found.low_mv == 0.0
+    assert found.high_mv == pytest.approx(10, rel=0.01)
+
+
+def test_release_settle_doubles_with_a_slower_tail():
+    t, out, hold = release_record(low=0.0, high=0.0, settle=0.2e-6)
+    fast = release_excursion(t, out, hold, 0.9, SETTLED_BASELINE, 5.5e-6).settle_us
+    t, out, hold = release_record(low=0.0, high=0.0, settle=0.4e-6)
+    slow = release_excursion(t, out, hold, 0.9, SETTLED_BASELINE, 5.5e-6).settle_us
+    assert slow == pytest.approx(2 * fast, rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["never_released", "never_held", "unsettled", "stop_early", "short"])
+def test_release_excursion_refuses_bad_records(change):
+    t, out, hold = release_record()
+    stop = 5.5e-6
+    if change == "never_released":
+        hold = np.where(t >= 1e-9, 1.8, 0.0)
+    elif change == "never_held":
+        hold = np.zeros_like(t)
+    elif change == "unsettled":
+        out = out + 0.01 * (t > 5e-6)
+    elif change == "stop_early":
+        stop = 2e-6
+    elif change == "short":
+        t, out, hold = t[:10], out[:10], hold[:10]
+    with pytest.raises(MeasureError):
+        release_excursion(t, out, hold, 0.9, SETTLED_BASELINE, stop)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_an_exponential(sign):
+    t = np.arange(0.0, 5e-6, 1e-9)
+    wave = 0.9 + sign * 0.01 * np.exp(-np.clip(t - 1e-6, 0, None) / 0.3e-6) * (t >= 1e-6)
+    found = settle_time(t, wave, 0.9, 1e-6, 4.5e-6)
+    # 10 mV falls to 2 mV after tau ln 5
+    assert found == pytest.approx(0.3e-6 * np.log(5), rel=0.01)
+    slower = 0.9 + sign * 0.01 * np.exp(-np.clip(t - 1e-6, 0, None) / 0.6e-6) * (t >= 1e-6)
+    assert settle_time(t, slower, 0.9, 1e-6, 4.5e-6) == pytest.approx(2 * found, rel=0.01)
+
+
+def test_settle_time_of_a_wave_already_inside_is_zero():
+    t = np.arange(0.0, 2e-6, 1e-9)
+    assert settle_time(t, np.full_like(t, 0.901), 0.9, 0.5e-6, 1.5e-6) == 0.0
+
+
+@pytest.mark.parametrize("start, stop", [(1.5e-6, 1e-6), (-1e-6, 1e-6), (0.5e-6, 3e-6), (1e-6, 1e-6 + 1e-9)])
+def test_settle_time_refuses_a_bad_window(start, stop):
+    t = np.arange(0.0, 2e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.full_like(t, 0.9), 0.9, start, stop)
+
+
+def test_settle_time_refuses_a_wave_off_at_stop():
+    t = np.arange(0.0, 2e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        settle_time(t, 0.9 + 0.005 * (t > 1.5e-6), 0.9, 0.5e-6, 1.9e-6)
