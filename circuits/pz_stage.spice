@@ -51,18 +51,19 @@ xrs14 rs13 rs14 vss sky130_fd_pr__res_high_po w=4 l=2.46
 xrs15 rs14 vg vss sky130_fd_pr__res_high_po w=4 l=2.46
 
 * rs trim switches
-* Four times wider than rf's, as rs is a quarter of rf, so their on-resistance takes the same share
-* of both strings and the ratio holds at every corner.
-xsrs_t0 rs_b rs_a t0_b t0 vss trim_switch w=80
-xsrs_t1 rs_a vg t1_b t1 vss trim_switch w=80
+* The full scale moves by about 0.2% for 10% of rs, so these switches are as small as rf's. Four times
+* wider they held the ratio to rf better, but their capacitance at the virtual ground cost up to 3 dB of
+* supply rejection (ff_70C_1v90).
+xsrs_t0 rs_b rs_a t0_b t0 vss trim_switch w=20
+xsrs_t1 rs_a vg t1_b t1 vss trim_switch w=20
 
 * pole, rf string with its segments at the virtual ground
-* The segments are 8% short of r/6 and r/3, so rf cf grows 8% less with the code than the other time
+* The segments are 11% short of r/6 and r/3, so rf cf grows 11% less with the code than the other time
 * constants. The amplifiers' and the buffer's delays do not scale, so the chain's gain rises with the
 * time base, and the pole-zero stage's smaller share cancels it (full scale flat over the codes).
-xrf0 pz rf_b vss sky130_fd_pr__res_high_po w=1 l=33.66  $ 11.3 k, tau_d 29.4 ns at m = 1 with cf
-xrf1 rf_b rf_a vss sky130_fd_pr__res_high_po w=1 l=5.71  $ 0.92 r/6 segment, t0
-xrf2 rf_a vg vss sky130_fd_pr__res_high_po w=1 l=12.66  $ 0.92 r/3 segment, t1
+xrf0 pz rf_b vss sky130_fd_pr__res_high_po w=1 l=34.0  $ 0.78 r of 14.7 k, tau_d 29.4 ns at m = 1
+xrf1 rf_b rf_a vss sky130_fd_pr__res_high_po w=1 l=5.49  $ 0.89 r/6 segment, t0
+xrf2 rf_a vg vss sky130_fd_pr__res_high_po w=1 l=12.21  $ 0.89 r/3 segment, t1
 
 * rf trim switches
 * They sit where the swing is a few mV, so their on-resistance does not follow the signal and their

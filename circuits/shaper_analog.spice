@@ -8,11 +8,16 @@ xenp en_b vss vss vdd vdd en_i sky130_fd_sc_hd__inv_2
 xholdb hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_4
 xholdp hold_b vss vss vdd vdd hold_i sky130_fd_sc_hd__inv_4
 
-* trim code
-xt0b trim0 vss vss vdd vdd t0_b_drive sky130_fd_sc_hd__inv_2
-xt0p t0_b_drive vss vss vdd vdd t0_drive sky130_fd_sc_hd__inv_2
-xt1b trim1 vss vss vdd vdd t1_b_drive sky130_fd_sc_hd__inv_2
-xt1p t1_b_drive vss vss vdd vdd t1_drive sky130_fd_sc_hd__inv_2
+* trim code, from a filtered supply
+* A high trim line carries the supply of its inverter, and the switch gates at the virtual grounds pass
+* that ripple into the stages. The inverters draw only leakage, so 300 kohm and 10 pF (53 kHz) ahead of
+* them cost nothing, and with the line filters below they take the ripple at 1 MHz down by 31 dB.
+xrtrim vdd vdd_trim vss sky130_fd_pr__res_high_po w=0.35 l=300  $ 300 k
+xctrim vdd_trim vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF
+xt0b trim0 vss vss vdd_trim vdd_trim t0_b_drive sky130_fd_sc_hd__inv_2
+xt0p t0_b_drive vss vss vdd_trim vdd_trim t0_drive sky130_fd_sc_hd__inv_2
+xt1b trim1 vss vss vdd_trim vdd_trim t1_b_drive sky130_fd_sc_hd__inv_2
+xt1p t1_b_drive vss vss vdd_trim vdd_trim t1_drive sky130_fd_sc_hd__inv_2
 
 * trim line filters
 * A high line is vdd through the inverter, and its ripple reached the strings through the switch gates
