@@ -11,9 +11,10 @@ rising it wakes in a counted sequence and raises ready once it has settled.
 ```
                 trim[1:0]: every shaping resistor x (0.75 + T/6)               hold (every stage)
                        |                                                          |
- in --Rs--[ pole-zero ]-- pz --[ first-order x(-2) ]-- lp --[ Sallen-Key x1 ]-- sk --[ class-AB x2.15 ]-- out (20 pF)
-          Rpz Cpz = 1 us       pole R12 C1                  f0, Q                     R2/R1 from unit resistors
-          |<------------------------------ shaper_core ------------------------------>|
+ in --[ pole-zero ]-- pz --[ first-order x(-2) ]-- lp --[ Sallen-Key x1 ]-- sk --[ class-AB x2.15 ]-- out (20 pF)
+      Rpz Cpz = 1 us       pole R12 C1                  f0, Q                     R2/R1 from unit resistors
+      Rs in series with Cpz
+      |<------------------------------ shaper_core ------------------------------>|
  vbl (0.9 V) is the reference of every stage
  en --> bias (beta multiplier, start-up, enable) --> 10 uA to each amplifier
  en, clk (20 MHz) --> sequencer --> hold, ready
@@ -24,6 +25,8 @@ Bessel low-pass follows as a first-order active stage with a gain of -2 and a un
 The class-AB buffer restores the gain with a resistor ratio of 2.15 and drives a 20 pF line. The pole-zero
 and first-order stages invert, so both followers see positive-going pulses. Every shaping time constant is
 a res_high_po resistor against a MIM capacitor, and the two trim pins scale every shaping resistor together.
+A resistor Rs in series with Cpz limits the current that the input edge drives into the first stage, and it
+scales with the code too.
 A beta-multiplier reference biases the four amplifiers, and a small sequencer releases the hold switches
 after a counted delay and raises ready.
 
@@ -59,25 +62,6 @@ The testbenches drive vbl from 0.9 V through 10 ohm, in from a 50 ohm source and
 
 ## Electrical characteristics
 
-Every figure below was recorded by signoff in the runs of this table. The corners are tt_25C_1v80,
-ss_0C_1v70 (slow transistors, high resistors and capacitors) and ff_70C_1v90 (fast transistors, low resistors
-and capacitors). Rows over mismatch take eight fixed-seed samples at tt_25C_1v80. Min and max span the
-corners and samples that a row is judged at, with the place of each in parentheses, and typ is the figure at
-tt_25C_1v80. A row judged at one place only gives its figure under typ, with the place if it is another.
-
-{{runs}}
-
-Each figure's view is taken from the configuration that made it and from what its testbench printed, not from
-signoff's status. signoff calls every whole-channel row "on the schematic", because the bias and the buffer
-are not drawn. Every testbench that holds the channel prints `core_caps`, the count of wiring capacitors of
-the core in the netlist that it ran, which is zero for the schematic core. A testbench whose configuration
-gives `shaper_core` a layout and which printed a count above zero ran the extracted core (capacitance only)
-between the schematic bias and buffer. The switch testbench holds one trim switch alone, the model testbench
-compares the Verilog-A model with the extracted channel, the logic testbench runs the RTL in Icarus, and the
-flow testbench times the routed layout.
-
-{{views}}
-
 ### Shaping
 
 The peaking time runs from the input edge at half height to the output peak. The tail is the largest
@@ -89,6 +73,7 @@ peaking | peaking time, 300 mV input, best code
 tail | tail from 500 ns after the peak, best code
 tail_untrimmed | tail at the default code 10
 function function_tt | full scale at out, 300 mV input, best code
+fullscale_code_spread | full scale over the four trim codes, (max - min) over mean
 }}
 
 ### Linearity
@@ -151,6 +136,20 @@ op_current_ma | mA | supply current at the operating point
 op_iref_ua | uA | bias reference current
 }}
 
+### Baseline reference
+
+vbl is the reference of every stage and carries the current of the buffer's gain resistors, which return to
+it. The testbenches drive vbl from 0.9 V through 10 ohm. The channel draws almost nothing from vbl at rest
+and returns current into it while a pulse is at out, so a shared vbl must be driven from an impedance that
+keeps the product of that current and its own impedance well under the 2 mV baseline tolerance of a
+neighbouring channel. Positive figures flow from vbl into the channel.
+
+{{logged shaper inl
+vbl_rest_ua | uA | current from vbl at rest, hold released
+vbl_pulse_min_ua | uA | least current from vbl during a full-scale pulse
+vbl_pulse_max_ua | uA | greatest current from vbl during a full-scale pulse
+}}
+
 ### Stability and start-up
 
 Each feedback amplifier's phase margin is taken in place with its real load, the buffer's with the 20 pF
@@ -204,6 +203,27 @@ flow_hold | worst hold slack, routed
 flow_violations | routing, DRC and antenna violations
 }}
 
+### How the figures were established
+
+Every figure above was recorded by signoff in the runs of this table. The corners are tt_25C_1v80,
+ss_0C_1v70 (slow transistors, high resistors and capacitors) and ff_70C_1v90 (fast transistors, low resistors
+and capacitors). Rows over mismatch take eight fixed-seed samples at tt_25C_1v80. Min and max span the
+corners and samples that a row is judged at, with the place of each in parentheses, and typ is the figure at
+tt_25C_1v80. A row judged at one place only gives its figure under typ, with the place if it is another.
+
+{{runs}}
+
+Each figure's view is taken from the configuration that made it and from what its testbench printed, not from
+signoff's status. signoff calls every whole-channel row "on the schematic", because the bias and the buffer
+are not drawn. Every testbench that holds the channel prints `core_caps`, the count of wiring capacitors of
+the core in the netlist that it ran, which is zero for the schematic core. A testbench whose configuration
+gives `shaper_core` a layout and which printed a count above zero ran the extracted core (capacitance only)
+between the schematic bias and buffer. The switch testbench holds one trim switch alone, the model testbench
+compares the Verilog-A model with the extracted channel, the logic testbench runs the RTL in Icarus, and the
+flow testbench times the routed layout.
+
+{{views}}
+
 ## Output baseline
 
 With no pulse, out sits at vbl plus the offsets of the four amplifiers carried through the chain. A pulse
@@ -212,13 +232,32 @@ headroom of every stage allows an offset of 45 mV at ss_0C_1v70 with a full-scal
 
 {{rows
 baseline_offset baseline_offset_mismatch | out - vbl at the operating point
+baseline_offset_3sigma | out - vbl, three standard deviations over 30 samples
+stress_offset | largest input offset from diffusion stress in a drawn matched group
 }}
+
+The drawn layout sets a part of the offset that no netlist shows: a matched group whose halves sit at
+different distances from the ends of their diffusion sees different stress. Every matched group of the
+drawn amplifiers gives both halves the same distances, and the stress testbench simulates each drawn
+finger with its own distances to show it.
+
+## Overload
+
+An input above full scale drives the stages into their rails, and the pole-zero cancellation then no longer
+holds until they recover. No transistor sits on the input node or on the far plate of Cpz, which reach
+2.9 V and 2.4 V with a 2.0 V input. The recovery at each corner is recorded by `make overload` in
+[overload.md](overload.md): the time until out is back within 2 mV of its baseline after a 1.0 V and a
+2.0 V input, and the error of a full-scale pulse that follows 5 us after the overload.
 
 ## Trim
 
-The trim pins set T, which scales every shaping resistor by m = 0.75 + T/6. The code that cancels the
-detector's decay best also centres the peaking time. The default T = 10 serves an uncalibrated part, and
-its tail is the tail_untrimmed row.
+The trim pins set T, which scales Rpz, Rs, R11, R12, R21 and R22 by m = 0.75 + T/6 and Rf by
+1 + 0.89 (m - 1). The amplifiers' and the buffer's delays do not scale with the code, so with every time
+constant scaled alike the full scale would rise with m (by 3.5% from code 00 to 11 at tt_25C_1v80 on the
+schematic). Rf's shallower law takes that back, and the full scale at each code is within the
+fullscale_code_spread row. R12/R11, which sets the first-order gain, does not move with the code.
+The code that cancels the detector's decay best also centres the peaking time. The default T = 10 serves an
+uncalibrated part, and its tail is the tail_untrimmed row.
 
 | trim[1:0] | m | shaping resistors |
 |---|---|---|
@@ -267,8 +306,9 @@ once ready is set, so no flop toggles while the channel measures. en must be low
 | hold asserted, ready falls | en falling | no clock | asynchronous |
 | clock gated off | ready rising, or en low | | |
 
-When hold releases, out makes a short excursion of a few hundred millivolts while the class-A output stages
-settle, and it is back at its baseline before ready rises. out is valid only while ready is high, and
+When hold releases, out makes a short excursion while the class-A output stages settle, and it is back at
+its baseline before ready rises. The figures below give the excursion's extremes from the settled baseline
+and the time from the release until out is last outside 2 mV of it. out is valid only while ready is high, and
 whatever reads out must ignore it until then. The wake-up row runs from en rising
 until the baseline of out is within 2 mV of its settled value and a test pulse's peak is within 1% of its
 settled height. The wake-up testbench also puts a test pulse at ready's rising edge, and one 1 us earlier,
@@ -279,6 +319,10 @@ wakeup | wake-up from en rising
 }}
 
 {{logged shaper wakeup
+release_us | us | en rising to hold released
+release_low_mv | mV | lowest out after the release, from the settled baseline
+release_high_mv | mV | highest out after the release, from the settled baseline
+release_settle_us | us | release until out is last outside 2 mV of its baseline
 ready_us | us | en rising to ready rising
 ready_peak_error_pct | % | peak error of the test pulse at ready's rising edge
 early_peak_error_pct | % | peak error of the test pulse 1 us before ready
