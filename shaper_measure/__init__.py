@@ -3,6 +3,7 @@ from .logs import printed_count, printed_figure
 from .netlist import count_capacitors
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent, inl_residuals
 from .record import read_sim_output, row_cell
+from .power import PowerFigures, power_figures
 from .pulse import PulseFigures, measure_pulse, rising_edge
 from .spectrum import Photopeak, TrainHeights, input_steps, measure_train, photopeak, pileup_classes
 from .trim import TrimChoice, choose_trim
@@ -13,6 +14,7 @@ __all__ = [
     "FULL_SCALE",
     "MeasureError",
     "Photopeak",
+    "PowerFigures",
     "PulseFigures",
     "ReadyCheck",
     "TrainHeights",
@@ -28,6 +30,7 @@ __all__ = [
     "measure_train",
     "photopeak",
     "pileup_classes",
+    "power_figures",
     "printed_count",
     "printed_figure",
     "read_sim_output",
