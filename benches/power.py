@@ -1,10 +1,11 @@
 """Active power and power-down current of the whole channel, from its settled active state.
 
-The run starts where the wake-up ends. The logic's flip-flops are loaded with the
-state that the RTL holds once ready has risen, in a short run of the logic alone,
-and the analog part starts at its operating point with hold released. The whole
-channel, the logic as kit cells at transistor level, then runs awake, and asleep
-from en falling, with the 20 MHz clock running in both windows.
+The run starts where the wake-up ends instead of simulating it. The flip-flops are
+loaded with the state that the RTL holds past ready, in a 100 ns run of the logic
+alone, and the analog part starts at its operating point with hold released. The
+whole channel, its logic as kit cells at transistor level, is then averaged over two
+clock periods awake and from 1.5 to 2.5 us after en falls, with the clock stopped
+between the two windows.
 """
 
 import os
