@@ -3,6 +3,7 @@ from .logs import printed_count, printed_figure
 from .netlist import active_devices_on, count_capacitors
 from .linearity import FULL_SCALE, inl_amplitudes, inl_percent, inl_residuals
 from .record import read_sim_output, row_cell
+from .power import PowerFigures, power_figures
 from .pulse import PulseFigures, measure_pulse, rising_edge
 from .spectrum import Photopeak, TrainHeights, input_steps, measure_train, photopeak, pileup_classes
 from .stress import Finger, group_fingers, read_fingers, referred_offset_mv, worst_offset
@@ -16,6 +17,7 @@ __all__ = [
     "Finger",
     "MeasureError",
     "Photopeak",
+    "PowerFigures",
     "PulseFigures",
     "ReadyCheck",
     "Release",
@@ -34,6 +36,7 @@ __all__ = [
     "measure_train",
     "photopeak",
     "pileup_classes",
+    "power_figures",
     "printed_count",
     "printed_figure",
     "read_fingers",
