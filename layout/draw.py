@@ -608,7 +608,11 @@ def place(top, sub, x, y, mirror=False):
 # routing channel, one met2 track a net, met1 drops onto it
 
 def channel(y0, nets, pitch=0.8):
-    tracks = {net: y0 + i * pitch for i, net in enumerate(nets)}
+    """one track a net, or a tuple of nets sharing a track side by side"""
+    tracks = {}
+    for i, item in enumerate(nets):
+        for net in item if isinstance(item, tuple) else (item,):
+            tracks[net] = y0 + i * pitch
     return {"y": tracks, "top": max(tracks.values()) + 0.2, "span": {}, "drops": []}
 
 
@@ -633,12 +637,19 @@ def close_channel(cell, chan, left=None, right=None, edge_nets=()):
             label(cell, "met2", net, low + 0.2, y, low, y - 0.2, low + 0.4, y + 0.2)
         else:
             hwire(cell, "met2", low - 0.165, high + 0.165, y, 0.4, ends=0)
+    spans = sorted((chan["y"][net], low, high, net) for net, (low, high) in chan["span"].items())
+    for a, b in zip(spans, spans[1:]):
+        if a[0] == b[0] and b[1] < a[2] + 0.47:
+            raise ValueError("%s and %s overlap on their shared track" % (a[3], b[3]))
     drops = chan["drops"]
     for i, a in enumerate(drops):
         for b in drops[i + 1:]:
             if a[3] != b[3] and abs(a[0] - b[0]) < (a[4] + b[4]) / 2 + 0.14 and \
                     a[1] < b[2] + 0.14 and b[1] < a[2] + 0.14:
                 raise ValueError("drops of %s and %s collide near x = %.3f" % (a[3], b[3], a[0]))
+            gap, reach = abs(a[0] - b[0]), (a[4] + b[4]) / 2
+            if a[3] == b[3] and gap > 0.001 and (gap < 0.32 or reach < gap < reach + 0.14):
+                raise ValueError("two drops of %s too close near x = %.3f" % (a[3], a[0]))
 
 
 # resistor rows
@@ -677,6 +688,22 @@ def string_series(cell, units, char, entry, rails):
             jump(cell, after["cx"], y, "met1", "met2", 0.33)
             hwire(cell, "met2", unit["cx"], after["cx"], y, 0.4, ends=0)
     return nodes
+
+
+def string_segments(cell, units, char, entry, rails, lengths):
+    """
+    The units marked char as separate series segments of the given lengths from left to right,
+    each entering on the side where the one before it ended. Returns each segment's nodes.
+    """
+    members = [u for u in units if u["char"] == char]
+    assert sum(lengths) == len(members)
+    segments, start, side = [], 0, entry
+    for count in lengths:
+        nodes = string_series(cell, members[start:start + count], char, side, rails)
+        segments.append(nodes)
+        side = nodes[-1][1]
+        start += count
+    return segments
 
 
 def string_tap(cell, chan, node, net):

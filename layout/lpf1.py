@@ -12,8 +12,8 @@ def draw_lpf_strings(layout, band_x=2.0):
     nets = ["vss", "r11_b", "r11_a", "r12_b", "r12_a", "vg", "lp"]
     chan = channel(STRING_CHANNEL_Y, STRING_GATES + nets)
     end = switch_row(cell, chan, 1.5, [
-        ("trim", 20, "r11_b", "r11_a", "t0_b", "t0"),
-        ("trim", 20, "r11_a", "vg", "t1_b", "t1"),
+        ("trim", 40, "r11_b", "r11_a", "t0_b", "t0"),
+        ("trim", 40, "r11_a", "vg", "t1_b", "t1"),
         ("trim", 20, "r12_b", "r12_a", "t0_b", "t0"),
         ("trim", 20, "r12_a", "vg", "t1_b", "t1"),
         ("hold", "vg"),

@@ -27,9 +27,9 @@ FINGER_COLUMNS = ["block", "group", "half", "device", "finger", "w_um", "l_um", 
 STAGES = [
     {"amp": "opamp_fc", "strings": "pz_strings", "caps": "pz_caps",
      "pins": {"inp": "vbl", "inn": "pz_vg", "out": "pz_drive", "ib": "ib_pz", "pd": "hold", "pd_b": "hold_b"},
-     "strings_pins": {"ins": "pz_ins", "in": "in", "vg": "pz_vg", "pz": "pz", "drive": "pz_drive"},
-     "caps_pins": {"pz": "pz", "ins": "pz_ins", "vg": "pz_vg"},
-     "left": ["pz_ins", "pz", "pz_vg", "vbl", "ib_pz", "hold_b", "hold"], "right": ["pz_drive"],
+     "strings_pins": {"in": "in", "rs_in": "pz_rs_in", "vg": "pz_vg", "pz": "pz", "drive": "pz_drive"},
+     "caps_pins": {"pz": "pz", "in": "in", "rs_in": "pz_rs_in", "vg": "pz_vg"},
+     "left": ["in", "pz_rs_in", "pz", "pz_vg", "vbl", "ib_pz", "hold_b", "hold"], "right": ["pz_drive"],
      "strings_dx": None, "strings_mirror": False, "caps_dx": 0.0, "caps_mirror": False},
     {"amp": "opamp_fc", "strings": "lpf_strings", "caps": "lpf_caps",
      "pins": {"inp": "vbl", "inn": "lp_vg", "out": "lp_drive", "ib": "ib_lp", "pd": "hold", "pd_b": "hold_b"},
@@ -47,12 +47,13 @@ STAGES = [
 ]
 
 # tracks by index from the bottom: G1 above the strings, the bus above it, G2 above the amplifiers
-G1 = {"in": 0, "pz_ins": 1, "pz_vg": 2, "pz_drive": 3, "pz": 4,
+G1 = {"in": 0, "pz_rs_in": 1, "pz_vg": 2, "pz_drive": 3, "pz": 4,
            "lp_vg": 0, "lp_drive": 1, "lp": 2,
            "sk_mid": 0, "sk_skin": 1, "sk": 3, "sk_drive": 0}
-# A vss track keeps the hold lines' edges off the bias lines and off vbl, the reference of every stage.
-BUS = ["hold_b", "hold", "vss", "ib_sk", "ib_lp", "ib_pz", "vbl"]
-G2 = {"pz_ins": 0, "pz": 1, "pz_vg": 2, "lp": 0, "lp_vg": 1,
+# vss tracks on both sides keep the hold lines' edges off the G1 signal tracks, the bias lines and
+# vbl, the reference of every stage
+BUS = ["vss", "hold_b", "hold", "vss", "ib_sk", "ib_lp", "ib_pz", "vbl"]
+G2 = {"in": 0, "pz_rs_in": 1, "pz": 2, "pz_vg": 3, "lp": 0, "lp_vg": 1,
            "sk_skin": 0, "hold_b": 0, "sk_mid": 1, "sk": 2}
 SHARED = ["vbl", "t0", "t0_b", "t1", "hold", "t1_b"]
 
@@ -72,8 +73,9 @@ def draw_shaper_core(layout):
     strings_top = max(cells[stage["strings"]].dbbox().height() for stage in STAGES)
     g1_base = snap(strings_top + 2.0)
     g1_count = max(G1.values()) + 1
-    bus_base = snap(g1_base + g1_count * PITCH + 2.0)
+    bus_base = snap(g1_base + g1_count * PITCH + 1.0)
     bus_y = {net: bus_base + k * PITCH for k, net in enumerate(BUS)}
+    shields = [bus_base + k * PITCH for k, net in enumerate(BUS) if net == "vss"]
     amp_y = snap(bus_base + len(BUS) * PITCH + 1.5)
     amp_top = amp_y + amp_height
     g2_base = snap(amp_top + 2.0)
@@ -229,8 +231,10 @@ def draw_shaper_core(layout):
     for x in straps:
         net_box("met4", "vss", x - STRAP_WIDTH / 2, 0, x + STRAP_WIDTH / 2, core_top)
         net_jump("vss", x, 0.33, "met1", "met4")
-        net_jump("vss", x, bus_y["vss"], "met3", "met4")
-    net_hwire("met3", "vss", WIRE / 2, core_right - WIRE / 2, bus_y["vss"])
+        for y in shields:
+            net_jump("vss", x, y, "met3", "met4")
+    for y in shields:
+        net_hwire("met3", "vss", WIRE / 2, core_right - WIRE / 2, y)
     for k, column in enumerate(placed):
         for part in ("amp", "caps"):
             rail = column[part]["vss"]
