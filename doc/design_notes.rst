@@ -380,3 +380,40 @@ Time column of a long record
 Misspelled model parameter
    ngspice only warns of a card parameter that the model lacks and runs on with its default. The model
    bench and the spectra fail on that warning.
+
+Repairs after the review of the built channel
+---------------------------------------------
+
+Figures in this section come from the schematic (``signoff sim ... --schematic``) at the corner named,
+unless a note names the extracted core. The full scale at each code comes from a transient of the channel
+with hold released by a source (a 300 mV input, 1.2 us), which gives the pulse testbench's figures to
+0.1 mV in a fifth of its time.
+
+Full scale tied to the trim code
+   With Rs fixed at 3.3 k, Rs Cpz over Rf Cf moved with the code, and the full scale moved 9.4% over the
+   codes (347.5 to 381.8 mV at tt_25C_1v80). Rs became a string of equal units that the code scales like
+   the other strings, and the full scale then still moved 5.8% (364.6 to 386.3 mV). Three causes remained.
+   The R11 and R12 switches were equal, so a closed switch took a larger share of R11 and the first-order
+   gain fell by 1.6% at code 00. The Sallen-Key switches (about 210 ohm) lengthened that stage's time
+   constants by 6% at code 00 and not at 11. The amplifiers' and the buffer's delays do not scale with the
+   code, so the peak rises with the time base by about 3.5% even with ideal switches. The R11 switches are
+   now twice as wide as the R12 switches, each switched Sallen-Key segment carries one switch's typical
+   on-resistance more, and Rf's segments are 11% short of r/6 and r/3, so the pole-zero stage's share of
+   the gain grows less with the code and cancels the rest. The full scale then moves by about 0.8% over
+   the codes at each corner.
+
+Trim line ripple at the virtual grounds
+   Rs switches four times as wide as Rf's (to hold the Rs to Rf ratio exactly) took the supply rejection
+   from 49.4 to 26.9 dB at tt_25C_1v80. A high trim line is the supply through its inverter and a 530 kHz
+   filter, and the switch gates at the virtual grounds couple that ripple into the stages. The trim
+   inverters now run from vdd through 300 kohm and 10 pF (53 kHz), which takes the ripple at 1 MHz down by
+   a further 25 dB, and the Rs switches are as small as Rf's. The full scale moves by only about 0.2% for
+   10% of Rs, so the larger switches bought little.
+
+Rejection that leaned on the trim lines
+   With the trim inverters filtered, the channel's rejection fell from 49.4 to 45.2 dB at tt_25C_1v80 and
+   from 47.6 to 42.6 dB at ss_0C_1v70, though a path had been removed. The ripple that the trim lines put
+   into the core had partly cancelled the buffer's own path from vdd to out, which is -45 dB at 1 MHz at
+   tt_25C_1v80 in place with the channel's own bias (vdd to sk is -67 dB there). Doubling the R11 switches
+   without the filter took the rejection to 38.9 dB, as the same cancellation was upset. The buffer's own
+   path is the one to close.
