@@ -12,17 +12,20 @@ xcbp vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ quiet cascode gate
 * input pair and folded cascode
 * The nmos cascode gates sit on vbl. Noise on these gates reaches out through the compensation
 * capacitor at s2, and a gate biased from ib through 30 kohm put about 300 uV rms on out.
-xt tail ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 units, 80 ua
+* The capacitor's current enters at the cascode source, so the cascode's gm over the capacitor is a
+* pole of the output stage's local loop. The lvt cascodes give a larger gm at 80 ua and lift s2 to
+* about 0.3 V, which lets the mirror run at a lower gm and noise.
+xt tail ib vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ 14 units, 140 ua
 xin1 f1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
 xin2 f2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
-xf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=12 ad=23.49 as=27.41 pd=165.5 ps=193.1 $ 12 units, 120 ua
-xf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=12 ad=23.49 as=27.41 pd=165.5 ps=193.1 $ 12 units, 120 ua
+xf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=202.5 l=2 nf=15 ad=31.32 as=31.32 pd=220.6 ps=220.6 $ 15 units, 150 ua
+xf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=202.5 l=2 nf=15 ad=31.32 as=31.32 pd=220.6 ps=220.6 $ 15 units, 150 ua
 xc1 a1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
 xc2 gp vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
-xc3 a1 vbl s1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches xc4
-xc4 gp vbl s2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, quiet s2
-xm1 s1 a1 vss vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=3 ad=16.24 as=16.24 pd=113.2 ps=113.2 $ 80 ua, long against 1/f
-xm2 s2 a1 vss vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=3 ad=16.24 as=16.24 pd=113.2 ps=113.2 $ 80 ua, long against 1/f
+xc3 a1 vbl s1 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ matches xc4
+xc4 gp vbl s2 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ lvt and wide, low impedance at s2
+xm1 s1 a1 vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ 80 ua, narrow for a low gm against noise
+xm2 s2 a1 vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ 80 ua, narrow for a low gm against noise
 c1 gp vss 20f $ wire
 c2 fb vss 10f $ wire
 
@@ -31,11 +34,13 @@ c2 fb vss 10f $ wire
 * the supply ripple through the capacitor into gp, which cost 25 dB of rejection at 1 MHz.
 * The capacitor slews at the 80 uA mirror branch over its value, which must stay above twice the
 * steepest rise of a full-scale pulse at out (6.5 v/us) at every corner.
-xcc2 out s2 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pf, 19 v/us slew at tt
+xcc2 out s2 sky130_fd_pr__cap_mim_m3_1 w=41.2 l=41.2 $ 3.4 pf, 23 v/us slew at tt
 * Without the snubber the loop through the compensation capacitor and gp rings near 90 MHz
 * and the whole loop oscillates there, though its gain crosses 0 dB at 10 MHz with 100 degrees.
-xcsn gp sn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ snubber to vdd
-xrsn sn vdd vss sky130_fd_pr__res_high_po w=1.41 l=11.84 $ snubber
+* Below its corner the snubber's capacitor adds to gp and lowers the output stage's pole. With 4 pF
+* the closed-loop gain rose 1.3% near 4.5 MHz and fell 3 dB at 13.7 MHz (tt_25C_1v80).
+xcsn gp sn sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pf to vdd
+xrsn sn vdd vss sky130_fd_pr__res_high_po w=1.41 l=11 $ 2.8 k
 
 * class-ab drive
 * The pull-down gate gn gets ib_ab less a fifth of the pull-up current, so the pull-down falls
@@ -43,7 +48,7 @@ xrsn sn vdd vss sky130_fd_pr__res_high_po w=1.41 l=11.84 $ snubber
 xpr dr gp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ pull-up unit
 xnr dr dr vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies pull-up current
 xnr2 gn dr vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ subtracts it at gn
-xpab gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2 nf=4 ad=7.83 as=11.74 pd=55.16 ps=82.74 $ ib_ab, 4 units, 40 ua
+xpab gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=6 ad=11.75 as=15.66 pd=82.74 ps=110.3 $ ib_ab, 6 units, 60 ua
 xnd gn gn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pull-down unit
 c3 gn vss 10f $ wire
 
