@@ -204,9 +204,9 @@ Logic current in the power testbench
    dfrtp_1, one dfstp_1, the dlxtn_1 of the clock gate and 25 gates) and writes them as the subcircuit
    ``sequencer_cells`` in ``build/rtl/sequencer_cells.spice``, each cell wired in the pin order of the
    kit's SPICE. ``shaper_gates`` is the channel with that logic in place of ``sequencer_io``, with the
-   same output drivers and wire loads. The transient starts with en low, which resets every flop whatever
-   the operating point left. The testbench fails unless ready and hold are in their state in both windows.
-   On the extracted core at tt_25C_1v80, hold falls at 3.20 us and ready rises at 4.70 us.
+   same output drivers and wire loads. The testbench fails unless ready and hold are in their state in
+   both windows. A whole wake-up on the extracted core at tt_25C_1v80 released hold at 3.20 us and raised
+   ready at 4.70 us.
 
 Clock at the gate latch while asleep
    A copy of the power testbench on the extracted core, with a 0 V source in series with the logic's
@@ -217,12 +217,38 @@ Clock at the gate latch while asleep
    with d_cosim. Awake, the logic draws 4.4 uA while counting and 0.142 uA once ready has closed the gate.
 
 Run time of the power testbench
-   The logic's 480 transistors nearly double the channel's, and their edges shorten the time step. One
-   run of the power testbench takes 10.5 to 14 minutes on one core, against 2.3 minutes with d_cosim, and
-   its limit is set to 60 minutes. Its twelve runs (typical, eight samples, three corners at 70 C) took
-   71 minutes on two cores. In the whole sign-off on 8 cores the spec check rose from 16 to 35 minutes and
-   CI from 27 to 45 minutes, over the 30 minutes that CI aims at. The runs were left whole, because the
-   power rows need the settled active state and the settled sleep of one transient.
+   The logic's 480 transistors nearly double the channel's, and their edges shorten the time step. A run
+   through the whole wake-up took 8.4 minutes of CPU at tt_25C_1v80 (10.5 to 14 minutes on a loaded
+   machine), against 2.3 minutes with d_cosim, and the twelve runs (typical, eight samples, three corners
+   at 70 C) set the sign-off's critical path. The testbench (``benches/power.py``) now starts where the
+   wake-up ends. A 100 ns run of the logic alone at transistor level loads each flip-flop with the level
+   that the RTL holds past ready (``benches/sequencer_state_tb.sv`` records it in Icarus), the analog part
+   starts at its operating point with hold released, and both sets of node voltages seed the whole
+   channel's operating point. The whole channel is then averaged over two clock periods awake and from
+   1.5 to 2.5 us after en falls, the window of the old testbench, with the clock stopped between the two
+   windows. A run takes 45 to 55 s of CPU. Active power is unchanged to the digit at tt_25C_1v80 and over
+   the eight samples (2.4928 to 2.7062 mW, extracted core), and power-down moves by -0.9% to +1.1%. All
+   decks use the KLU solver, which gave the same figures and time points a quarter faster. reltol 1e-3 was
+   refused, because it moved power-down by -4.8%.
+
+Power-down window not settled
+   The analog part's share of the power-down figure is a discharge after en falls, not a standing
+   current. Alone at tt_25C_1v80 it draws 129 nA from 1 to 1.5 us after the fall, 72 nA in the row's
+   window (1.5 to 2.5 us), 41 nA from 3 to 4 us and 25 nA from 5 to 6 us. The 0.073 uA once quoted with
+   d_cosim is this same discharge, so the row reads a current shortly after en falls, above the settled
+   one.
+
+Undriven nodes of the logic
+   Inner cell nodes that no transistor drives keep the charge that they were left with, because their
+   leakage is below the operating point's current tolerance, and that charge sets part of the logic's
+   current after en falls. The logic alone at tt_25C_1v80 draws 0.1451 uA in the window after a whole
+   count and 0.1433 uA after loading, the 1.8 nA that separates the old and the new figures. One of the
+   eight samples moved by 1.8% between two runs that differed only in the load run's time step and solver.
+
+The logic's count needs reltol 1e-4
+   The logic alone at reltol 1e-3 released hold at 3.05 us and raised ready at 4.55 us, three cycles
+   early, and with gear integration at the same tolerance it released hold at 3.60 us and had not raised
+   ready by 4.8 us. At reltol 1e-4 it follows the RTL (3.20 and 4.70 us).
 
 Drawn core
 ----------
@@ -251,7 +277,9 @@ Wiring across the capacitor arrays
    The arrays' own wiring adds 89 fF across Cpz and Cf (4.5%), 41 fF across C1, 163 fF across C21 and
    104 fF from C22's top plate to vss (6.6%). Cpz and Cf grow together and keep the gain. The peaking
    time at ss_0C_1v70 rose from 108 ns on the schematic to 115 ns on the extracted core (``pulse``), inside
-   the 130 ns limit, and the tail fell to 0.26%, so the arrays were left as drawn.
+   the 130 ns limit, and the tail fell to 0.26%, so the arrays were left as drawn. Since Cpz's top plate
+   moved to its own net (Rs in series with Cpz), extraction gives 92.7 fF across Cpz and 100.4 fF across
+   Cf.
 
 Schematic without wire loads
    The drawn blocks' schematics lost their estimated wire loads, and on the schematic alone the full scale
@@ -276,6 +304,32 @@ Simulation time of the extracted core
    100 in the schematic, and a 1.6 us transient took 104 s against 26 s at tt_25C_1v80 with the same 8008
    time points. The linearity run now uses a 0.5 ns step in place of 0.2 ns. On the extracted core at
    tt_25C_1v80 the ten peak heights moved by 0.01 mV at most and the INL from 0.1305% to 0.1303%.
+
+Diffusion stress in the matched groups
+   The ABBA pairs had their dummies on separate diffusion, so one half of each pair held both
+   diffusion-end fingers. With the kit's BSIM4 stress parameters this gave -4.36 mV at the opamp_fc input
+   pair, -4.45 mV from its folding sources, -1.05 mV from its mirror sinks, -2.14 mV at the ota_fc input
+   pair and -0.31 mV from the ota_fc mirror sinks (``stress`` testbench on the earlier layout's finger
+   table at tt_25C_1v80, each figure the A half's gate against the B half's). The extracted netlist carries
+   no sa or sb, so no other testbench showed it. Every matched group is now drawn so that each diffusion is
+   its own mirror image with A and B exchanged (ABBABAAB for four units a half, AB|BA with a diffusion
+   break for two). Both halves then hold the same distances to the diffusion ends, the row function
+   refuses a matched group that does not, and the stress testbench gives 0 mV for every group at all three
+   corners.
+
+Hold beside vbl
+   hold ran beside vbl on the strings' channel tracks and on the bus across the core, 42.3 fF against
+   0.52 fF for hold_b, so every hold edge put about 76 fC on the reference of every stage. vbl now takes
+   the lowest channel track and the top bus track, and vss tracks run on both sides of the hold lines.
+   Extraction gives 5.2 fF from hold to vbl and 0.47 fF from hold_b, most of it from the hold switches'
+   drops inside the string cells. The first shield left hold_b 3 um from the pz track, which coupled
+   5.97 fF into pz, and the second vss track took that to 0.06 fF.
+
+Vias of one net merged in a string channel
+   The first redraw of the pole-zero strings failed KLayout's via.1a_b (a via1 0.30 um long) and then
+   m1.2 (a 0.10 um met1 notch), where two drops of one net landed on their channel track 0.15 and 0.43 um
+   apart and their vias merged or left a notch. The channel's check compared only drops of different nets,
+   and it now refuses two drops of one net less than 0.32 um apart or with a gap under 0.14 um.
 
 Crossed corners
 ---------------
@@ -415,5 +469,32 @@ Rejection that leaned on the trim lines
    from 47.6 to 42.6 dB at ss_0C_1v70, though a path had been removed. The ripple that the trim lines put
    into the core had partly cancelled the buffer's own path from vdd to out, which is -45 dB at 1 MHz at
    tt_25C_1v80 in place with the channel's own bias (vdd to sk is -67 dB there). Doubling the R11 switches
-   without the filter took the rejection to 38.9 dB, as the same cancellation was upset. The buffer's own
-   path is the one to close.
+   without the filter took the rejection to 38.9 dB, as the same cancellation was upset. The buffer was
+   then redesigned for its response in the band (see below), which also took its own path down, and the
+   channel's rejection on the extracted core is 49.7 dB at tt_25C_1v80, 47.9 dB at ss_0C_1v70 and
+   50.7 dB at ff_70C_1v90, with 30.6 dB or more at 10 MHz (``psrr``).
+
+Buffer response in the band
+   In place at trim code 01, the buffer's gain from sk to out rose 1.3% near 4.5 MHz at tt_25C_1v80 and
+   fell 3 dB at 10.7 MHz at ss_0C_1v70, so a full-scale pulse reached out 1.7% higher at ff_70C_1v90 than
+   at ss_0C_1v70 for the same height at sk, and its poles, which do not scale, moved the full scale over
+   the codes. The loop crossed 0 dB near 10 MHz with a loop gain of only 12 at 1 MHz, and the 4 pF snubber
+   on the pull-up gate held the output stage's pole close to that crossing. The tail now carries 140 uA
+   and the folding sources 150 uA, the compensation capacitor is 3.4 pF, the snubber 1.5 pF with
+   2.8 kohm, and the class-AB bias 60 uA. The gain stays within 0.5% of its 1 MHz value up to 5 MHz and
+   is 3 dB down at 23.7 MHz or above at every corner, and the pulse's gain differs by 0.56% over the
+   corners (schematic). The buffer draws 0.14 mA more at tt_25C_1v80.
+
+Cascode pole in the buffer's local loop
+   With the snubber under 1 pF or left out, the response stayed flat past 40 MHz but the buffer's phase
+   margin fell to 20 to 35 degrees. The compensation current enters at the nfet cascode's source, and the
+   cascode's gm over the capacitor makes a pole near 50 MHz in the output stage's local loop. The snubber's
+   resistor keeps that loop resistive above its corner. The cascodes are lvt and 120 um wide, and the
+   snubber is the smallest that keeps 62 degrees at every corner.
+
+Buffer noise over the wider band
+   A 2 pF compensation capacitor without the snubber raised the channel noise to 558 uV at tt_25C_1v80,
+   because the buffer's own 45 nV/rtHz at out, most of it from the nfet mirror, then reached 60 MHz. The
+   mirror is now 34/2, which the higher cascode source (about 0.3 V) allows, and the buffer puts
+   34 nV/rtHz on out. The tail's fourteen 4/2 units keep 0.27 V across them at ss_0C_1v70 against a
+   saturation voltage of 0.15 V.
