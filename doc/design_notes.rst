@@ -452,9 +452,10 @@ Full scale tied to the trim code
    constants by 6% at code 00 and not at 11. The amplifiers' and the buffer's delays do not scale with the
    code, so the peak rises with the time base by about 3.5% even with ideal switches. The R11 switches are
    now twice as wide as the R12 switches, each switched Sallen-Key segment carries one switch's typical
-   on-resistance more, and Rf's segments are 11% short of r/6 and r/3, so the pole-zero stage's share of
-   the gain grows less with the code and cancels the rest. The full scale then moves by about 0.8% over
-   the codes at each corner.
+   on-resistance more, and Rf's segments are short of r/6 and r/3, so the pole-zero stage's share of the
+   gain grows less with the code and cancels the rest. They were 11% short with the first buffer and are
+   7% short with the present one, whose response is flat in the band. The full scale then moves by about
+   0.7% over the codes at each corner.
 
 Trim line ripple at the virtual grounds
    Rs switches four times as wide as Rf's (to hold the Rs to Rf ratio exactly) took the supply rejection
