@@ -331,6 +331,18 @@ Vias of one net merged in a string channel
    apart and their vias merged or left a notch. The channel's check compared only drops of different nets,
    and it now refuses two drops of one net less than 0.32 um apart or with a gap under 0.14 um.
 
+MIM plates counted twice by the extraction
+   Magic's sky130A extraction adds a capacitor between the two plates of every cap_mim_m3_1, 0.084 fF per
+   um2 of capm (the metal4 over metal3 overlap, which its capm plane does not shield), on top of the
+   device, whose model already holds the whole capacitance: 4.1% of every MIM at tt and 4.7% at ff. The
+   core's ten MIM net pairs carry 514 fF of it. A copy of the extracted netlist with exactly that much
+   taken out of each pair's capacitor moved the pulse testbench's figures at tt_25C_1v80 as follows:
+   peaking at the best code from 103.8 to 100.7 ns, full scale from 356.6 to 355.6 mV, the tail from
+   0.22 to 0.47%, and the full scale's spread over the codes from 0.60 to 0.54% (the extracted core with
+   the first buffer). No row changes its verdict. The sign-off keeps Magic's netlist as it is, so the
+   extracted figures carry this small excess, and every row keeps margin on both the schematic and the
+   extracted view.
+
 Crossed corners
 ---------------
 
