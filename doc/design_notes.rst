@@ -71,6 +71,38 @@ Sallen-Key impedance
    Q, and full scale fell 2.8% at tt. The C22 capacitor was cut to 1.57 pF, for 1.84 pF with the follower
    input.
 
+Supply rejection of a larger input stage
+   A first-order amplifier with four times the gate area in its pair (80/2), sources (160/2) and sinks
+   (24/4) lost 7.4 dB of supply rejection at tt_25C_1v80 and 5.7 dB at ss_0C_1v70, down to 41.9 dB at
+   both (``psrr``, schematic, with the first buffer). The pfet cascode gate was a diode from vdd, so both
+   fold nodes carried 94% of the supply ripple at 1 MHz, and the gate-drain overlap of the inverting input
+   device passed it into the virtual ground (about 63 nA/V with the 40 um pair). The bias lines' 3.2 uA/V
+   of ripple reached the same node through the tail and the pair's gate-source capacitance. Both paths
+   grow with the pair, and the first-order amplifier's share at out rose from 4.5 to 10.6 mV/V. The two
+   amplifiers' shares are nearly equal and opposite at out, because the first-order stage inverts, so an
+   amplifier enlarged alone no longer cancelled the other. The cascode gate is now a 3.5 uA source into a
+   68 kohm res_high_po string to vss, with the cascodes in wells tied to their sources, which leaves 16%
+   of the ripple on the fold nodes.
+
+Pair length and phase margin
+   A pair of four times the area at twice the length (80/2) cut the pole-zero phase margin from 67 to
+   49 degrees at tt_25C_1v80 (schematic). The channel charge of a long pair delays its drain current near
+   the 150 MHz crossover (Cgg/gm 0.74 ns against 0.18 ns). The pair is 320/0.5 (0.36 ns), and the
+   compensation capacitor grows with the pair's transconductance to 0.99 pF, which holds the loop gain at
+   2 MHz. The nfet cascodes are 24/0.35, which weakens the feed-forward through the compensation
+   capacitor. Sinks of 18/3 put the mirror pole under the crossover and left 35 degrees at ss_0C_1v70, so
+   the sinks stay 12/2 and carry 5% of the amplifier's offset variance. The gain margin fell from 8.8 to
+   6.2 dB at worst (schematic).
+
+Fold nodes emptied at release
+   With the wider pair, a test pulse 0.45 us after hold release came out 5.7% low at ss_0C_1v70, and
+   wake-up rose from 3.6 to 4.6 us (``wakeup``, schematic). The tail came on as soon as ib rose, while
+   bias_p still held the folding sources off, so the pair emptied the fold nodes, and their recovery
+   through the pair's channel capacitance kicked the virtual ground. A 140 kohm res_high_po now delays the
+   tail gate by about 40 ns, and wake-up is 3.6 us at all three corners. A 60 uA bias_p sink in place of
+   30 uA settled the pulse too, and kept 30.7 dB or more at 10 MHz against 28.8 dB with the delay
+   (schematic), but it cost 0.14 mW and 2 degrees of the pole-zero margin, so the delay was kept.
+
 Output buffer
 -------------
 
