@@ -18,7 +18,7 @@ GUESS = {
     "pz": {"gain_pz": 0.03, "tau_zero": 1.08e-6, "tau_pole": 32e-9, "tau_input": 7e-9},
     "lp": {"gain_lp": 2.0, "tau_lp": 32e-9, "tau_amplifier_lp": 2e-9},
     "sk": {"gain_sk": 1.0, "f0_sk": 6e6, "q_sk": 0.69, "tau_follower": 2e-9, "tau_feedthrough": 2e-9},
-    "buffer": {"gain_buffer": 2.15, "f0_buffer": 12e6, "q_buffer": 0.7, "tau_lead": 5e-9},
+    "buffer": {"gain_buffer": 2.08, "f0_buffer": 25e6, "q_buffer": 0.7, "tau_lead": 1e-9},
 }
 
 # each stage's output over its input, probed in place

@@ -61,8 +61,8 @@ c4 out vss 50f $ wire
 * loop probe for the stability testbench
 vloop drive out 0
 
-* gain 1 + r2/r1 from one unit resistor, a step of 0.05 for each unit in r2
-xr1_01 fb r1_1 vss sky130_fd_pr__res_high_po w=2.82 l=1.5 $ 20 units, 6.2k against thermal noise
+* gain 1 + r2/r1 from one unit resistor, a step of 0.04 for each unit in r2
+xr1_01 fb r1_1 vss sky130_fd_pr__res_high_po w=2.82 l=1.5 $ 25 units, 7.9k against thermal noise
 xr1_02 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr1_03 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr1_04 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
@@ -81,9 +81,14 @@ xr1_16 r1_15 r1_16 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr1_17 r1_16 r1_17 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr1_18 r1_17 r1_18 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr1_19 r1_18 r1_19 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
-xr1_20 r1_19 vbl vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_20 r1_19 r1_20 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_21 r1_20 r1_21 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_22 r1_21 r1_22 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_23 r1_22 r1_23 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_24 r1_23 r1_24 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr1_25 r1_24 vbl vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 
-xr2_01 out r2_1 vss sky130_fd_pr__res_high_po w=2.82 l=1.5 $ r2 = 23 units, gain 2.15, centres full scale between ss and ff
+xr2_01 out r2_1 vss sky130_fd_pr__res_high_po w=2.82 l=1.5 $ r2 = 27 units, gain 2.08, centres full scale on 350 mV over the corners
 xr2_02 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_03 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_04 r2_3 r2_4 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
@@ -105,7 +110,11 @@ xr2_19 r2_18 r2_19 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_20 r2_19 r2_20 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_21 r2_20 r2_21 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 xr2_22 r2_21 r2_22 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
-xr2_23 r2_22 fb vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_23 r2_22 r2_23 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_24 r2_23 r2_24 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_25 r2_24 r2_25 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_26 r2_25 r2_26 vss sky130_fd_pr__res_high_po w=2.82 l=1.5
+xr2_27 r2_26 fb vss sky130_fd_pr__res_high_po w=2.82 l=1.5
 
 * hold
 xh out pd vbl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties out to vbl

@@ -25,10 +25,10 @@ module shaper(in, out, vbl);
     parameter real tau_feedthrough = 2e-9 from [0:inf);
 
     // buffer
-    parameter real gain_buffer = 2.15 from (0:inf);
-    parameter real f0_buffer = 12e6 from (0:inf);
+    parameter real gain_buffer = 2.08 from (0:inf);
+    parameter real f0_buffer = 27e6 from (0:inf);
     parameter real q_buffer = 0.7 from (0:inf);
-    parameter real tau_lead = 5e-9 from [0:inf);
+    parameter real tau_lead = 1e-9 from [0:inf);
 
     // output swing and baseline
     parameter real out_high = 1.45;

@@ -10,7 +10,7 @@ sequencer releases it from hold after a counted delay and raises ready.
 ```
                 trim[1:0]: every shaping resistor x (0.75 + T/6)               hold (every stage)
                        |                                                          |
- in --[ pole-zero ]-- pz --[ first-order x(-2) ]-- lp --[ Sallen-Key x1 ]-- sk --[ class-AB x2.15 ]-- out (20 pF)
+ in --[ pole-zero ]-- pz --[ first-order x(-2) ]-- lp --[ Sallen-Key x1 ]-- sk --[ class-AB x2.08 ]-- out (20 pF)
       Rpz Cpz = 1 us       pole R12 C1                  f0, Q                     R2/R1 from unit resistors
       Rs in series with Cpz
       |<------------------------------ shaper_core ------------------------------>|

@@ -11,7 +11,7 @@ rising it wakes in a counted sequence and raises ready once it has settled.
 ```
                 trim[1:0]: every shaping resistor x (0.75 + T/6)               hold (every stage)
                        |                                                          |
- in --[ pole-zero ]-- pz --[ first-order x(-2) ]-- lp --[ Sallen-Key x1 ]-- sk --[ class-AB x2.15 ]-- out (20 pF)
+ in --[ pole-zero ]-- pz --[ first-order x(-2) ]-- lp --[ Sallen-Key x1 ]-- sk --[ class-AB x2.08 ]-- out (20 pF)
       Rpz Cpz = 1 us       pole R12 C1                  f0, Q                     R2/R1 from unit resistors
       Rs in series with Cpz
       |<------------------------------ shaper_core ------------------------------>|
@@ -22,7 +22,7 @@ rising it wakes in a counted sequence and raises ready once it has settled.
 
 The pole-zero stage cancels the detector's 1 us decay with a feedback zero (Rpz against Cpz). A third-order
 Bessel low-pass follows as a first-order active stage with a gain of -2 and a unity-gain Sallen-Key stage.
-The class-AB buffer restores the gain with a resistor ratio of 2.15 and drives a 20 pF line. The pole-zero
+The class-AB buffer restores the gain with a resistor ratio of 2.08 and drives a 20 pF line. The pole-zero
 and first-order stages invert, so both followers see positive-going pulses. Every shaping time constant is
 a res_high_po resistor against a MIM capacitor, and the two trim pins scale every shaping resistor together.
 A resistor Rs in series with Cpz limits the current that the input edge drives into the first stage, and it
