@@ -13,6 +13,7 @@ from .logs import printed_figure
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SAMPLE = re.compile(r"^(?P<corner>\S+?)[ _]sample[ _](?P<number>\d+)$")
+SIGMA_BAND = re.compile(r"^(?P<corner>\S+), 3sigma of (?P<count>\d+) samples(?: #\d+)?$")
 BLOCK = re.compile(r"^\{\{(?P<kind>rows|logged)(?P<arguments>[^\n]*)\n(?P<body>.*?)^\}\}$", re.MULTILINE | re.DOTALL)
 SINGLE = re.compile(r"^\{\{(?P<kind>runs|views|open)\}\}$", re.MULTILINE)
 LEFTOVER = re.compile(r"\{\{|\}\}")
@@ -175,11 +176,32 @@ def read_values(path, record=""):
             raise MeasureError(f"{path}, line {number}: value {text!r} is not a number") from None
         if not math.isfinite(value):
             raise MeasureError(f"{path}, line {number}: value {text!r} is not finite")
+        if SIGMA_BAND.match(where):
+            where = f"{where} #{number}"
         if (row, where) in values:
             raise MeasureError(f"{path}, line {number}: {row} at {where} is given twice")
         values[row, where] = Value(row, where, value, unit, netlist, record)
     if not values:
         raise MeasureError(f"{path}: no values")
+    return _band_ends(values, path)
+
+
+def _band_ends(values, path):
+    """A 3sigma row gives the mean less and plus three standard deviations under one place, as two lines.
+    They are told apart by value, and a place of such a row that does not hold exactly two fails."""
+    found = {}
+    for (row, where), value in values.items():
+        band = SIGMA_BAND.match(where)
+        if band:
+            found.setdefault((row, band["corner"], band["count"]), []).append(value)
+    for (row, corner, count), pair in found.items():
+        if len(pair) != 2:
+            raise MeasureError(f"{path}: {row} gives {len(pair)} values for its 3 sigma band at {corner}")
+        low, high = sorted(pair, key=lambda value: value.value)
+        for value, side in ((low, "less"), (high, "plus")):
+            del values[value.row, value.where]
+            where = f"{corner}, mean {side} 3 sigma of {count} samples"
+            values[row, where] = Value(row, where, value.value, value.unit, value.netlist, value.record)
     return values
 
 

@@ -232,3 +232,29 @@ def test_template_places_every_row():
 def test_template_faults_fail(change):
     with pytest.raises(MeasureError):
         render(change(TEMPLATE), Datasheet([record()], PENDING))
+
+
+BAND = "row,where,value,unit,netlist\n" \
+       'offset,"tt_25C_1v80, 3sigma of 30 samples",{low},mV,schematic\n' \
+       'offset,"tt_25C_1v80, 3sigma of 30 samples",{high},mV,schematic\n'
+
+
+@pytest.mark.parametrize("low, high", [(-16.6, 19.7), (19.7, -16.6)])
+def test_sigma_band_gives_its_two_ends_in_either_order(tmp_path, low, high):
+    path = tmp_path / "values.csv"
+    path.write_text(BAND.format(low=low, high=high))
+    values = read_values(path)
+    assert values["offset", "tt_25C_1v80, mean less 3 sigma of 30 samples"].value == -16.6
+    assert values["offset", "tt_25C_1v80, mean plus 3 sigma of 30 samples"].value == 19.7
+    assert len(values) == 2
+
+
+@pytest.mark.parametrize("text", [
+    BAND.format(low=-16.6, high=19.7).rsplit("\n", 2)[0] + "\n",
+    BAND.format(low=-16.6, high=19.7) + 'offset,"tt_25C_1v80, 3sigma of 30 samples",3.0,mV,schematic\n',
+])
+def test_sigma_band_of_one_or_three_ends_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_values(path)
