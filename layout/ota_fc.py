@@ -1,5 +1,5 @@
-from draw import (balanced_order, box, cap_mim, cuts, guard_ring, hwire, jump, label, mos, mos_pair, mos_row,
-                  supply_rail, via, vwire)
+from draw import (balanced_order, box, cap_mim, guard_ring, hwire, jump, label, mos, mos_pair, mos_row,
+                  stacked_resistors, supply_rail, via, vwire)
 
 WIRE = 0.3
 
@@ -7,47 +7,6 @@ WIRE = 0.3
 RES_UNITS = 12
 RES_LENGTH = 16.26
 RES_WIDTH = 1.0
-
-
-def stacked_resistors(cell, x, y, units, length, width):
-    """
-    res_high_po units lying along x, stacked upwards from the lower-left poly corner (x, y)
-    and joined end to end on li and met1; returns the met1 boxes of the two free ends
-    """
-    head = 2.08
-    # poly spacing of the kit's generator, keeps the npc of neighbours apart
-    pitch = width + 0.48
-    total = length + 2 * head
-    ends = []
-    for i in range(units):
-        y1 = y + i * pitch
-        y2 = y1 + width
-        box(cell, "poly", x, y1, x + total, y2)
-        box(cell, "polyres", x + head, y1, x + head + length, y2)
-        box(cell, "npc", x - 0.095, y1 - 0.095, x + total + 0.095, y2 + 0.095)
-        middle = (y1 + y2) / 2
-        for x1 in (x + 0.08, x + head + length):
-            for offset in (-0.395, 0.205):
-                box(cell, "licon", x1, middle + offset, x1 + 2.0, middle + offset + 0.19)
-        for x1 in (x, x + head + length - 0.08):
-            box(cell, "li", x1, y1, x1 + head + 0.08, y2)
-            cuts(cell, "mcon", x1 + 0.1, y1 + 0.08, x1 + head - 0.02, y2 - 0.08)
-            box(cell, "met1", x1 + 0.025, y1 + 0.05, x1 + head + 0.055, y2 - 0.05)
-            ends.append((x1 + 0.025, y1 + 0.05, x1 + head + 0.055, y2 - 0.05))
-
-    # bridges, alternately at the far and the near end
-    for i in range(units - 1):
-        y1 = y + i * pitch
-        near = i % 2 == 1
-        x1 = x if near else x + head + length - 0.08
-        box(cell, "li", x1, y1, x1 + head + 0.08, y1 + pitch + width)
-        box(cell, "met1", x1 + 0.025, y1 + 0.05, x1 + head + 0.055, y1 + pitch + width - 0.05)
-
-    top = y + (units - 1) * pitch + width
-    box(cell, "psdm", x - 0.11, y - 0.11, x + total + 0.11, top + 0.11)
-    box(cell, "rpm", x - 0.2, y - 0.2, x + total + 0.2, top + 0.2)
-    last = ends[-2] if (units - 1) % 2 == 1 else ends[-1]
-    return ends[0], last
 
 
 def draw_ota_fc(layout):
