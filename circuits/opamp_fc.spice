@@ -33,7 +33,29 @@ xbias_res_pc12 res_pc11 vss vss sky130_fd_pr__res_high_po w=1 l=16.26 $ string u
 * The tail gate is delayed so that the folding sources are on before the pair draws current at release.
 * An undelayed tail emptied the fold nodes, and their recovery through the wide pair kicked the virtual
 * ground, so a pulse 0.45 us after release came out 6% low at ss_0C_1v70.
-xbias_res_tail ib tail_gate vss sky130_fd_pr__res_high_po w=1 l=430 $ 140 k, about 40 ns on the tail gate
+xbias_res_tail1 ib tail_1 vss sky130_fd_pr__res_high_po w=1 l=18.695 $ 148 k in 23 drawn units, about 40 ns on the tail gate
+xbias_res_tail2 tail_1 tail_2 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail3 tail_2 tail_3 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail4 tail_3 tail_4 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail5 tail_4 tail_5 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail6 tail_5 tail_6 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail7 tail_6 tail_7 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail8 tail_7 tail_8 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail9 tail_8 tail_9 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail10 tail_9 tail_10 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail11 tail_10 tail_11 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail12 tail_11 tail_12 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail13 tail_12 tail_13 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail14 tail_13 tail_14 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail15 tail_14 tail_15 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail16 tail_15 tail_16 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail17 tail_16 tail_17 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail18 tail_17 tail_18 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail19 tail_18 tail_19 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail20 tail_19 tail_20 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail21 tail_20 tail_21 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail22 tail_21 tail_22 vss sky130_fd_pr__res_high_po w=1 l=18.695
+xbias_res_tail23 tail_22 tail_gate vss sky130_fd_pr__res_high_po w=1 l=18.695
 xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 140 uA, input edge slewing
 xpair_n fold_mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 4x area halves offset, short for phase
 xpair_p fold_out inp tail vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 4x area halves offset, short for phase
