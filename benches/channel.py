@@ -39,7 +39,7 @@ def deck(stimulus):
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/sequencer.vvp"] delay=0.3n
 .control
 save {saves}
-tran 0.5n {stimulus.stop:.6g} 0 1n
+tran 0.5n {stimulus.stop:.6g} 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt {saves}

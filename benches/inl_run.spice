@@ -9,7 +9,7 @@ while index < 10
   let amplitude = amplitudes[index]
   alterparam in_amp = $&amplitude
   reset
-  tran 0.5n 1.6u
+  tran 0.5n 1.1u 0 2n
   set wr_singlescale
   set wr_vecnames
   wrdata inl_$&index v(in) v(out) v(xdut.sk)

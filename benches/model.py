@@ -87,7 +87,7 @@ while index < 10
   let amplitude = amplitudes[index]
   alterparam in_amp = $&amplitude
   reset
-  tran 0.5n {RECORD:g}
+  tran 0.5n {RECORD:g} 0 2n
   set wr_singlescale
   set wr_vecnames
   wrdata pulse_$&index v(in_src) v(out)

@@ -41,7 +41,7 @@ cline out 0 20p
 xdut vdd 0 vbl in out en hold trim0 trim1 shaper_analog
 .control
 save {saves}
-tran 0.5n {RECORD:g} 0 1n
+tran 0.5n {RECORD:g} 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt {saves}

@@ -363,6 +363,42 @@ Vias of one net merged in a string channel
    apart and their vias merged or left a notch. The channel's check compared only drops of different nets,
    and it now refuses two drops of one net less than 0.32 um apart or with a gap under 0.14 um.
 
+Supply short through a dummy island
+   The first drawing of the enlarged opamp_fc joined the folding sources' gate strap to the casc_n
+   source's strap with a met1 line under the sources' right dummy island, whose tie runs on met1 from its
+   pad to the row's body tap, so bias_p was shorted to vdd. LVS showed vdd with five extra pfet gates and
+   bias_p unmatched. The two straps are now joined on met2 over the dummy.
+
+Unrelated met3 near a MIM capacitor
+   The first placement put the amplifier's output via stack 1.2 um from the damping capacitor's capm and
+   its vss tie 0.95 um from it, with the two bottom plates 1.0 um apart. Magic's capm.11 needs 1.34 um from
+   capm to unrelated met3, and KLayout's capm.2b and capm.2b_a need 1.2 um from a bottom plate to met3.
+   The capacitors now sit 1.7 um from the stack and the two plates 1.4 um apart.
+
+Cascode finger width
+   At the same bias a 4 um nfet_01v8 finger at 0.35 um carries 11% less current than the single 24 um
+   device, because the kit bins by finger width, and an 8 um finger 1% less. The nfet cascodes are three
+   fingers of 8 um. The enlarged opamp_fc alone (10 uA into ib) draws 388 uA extracted against 394 uA on
+   the schematic.
+
+Tail delay drawn in units
+   LVS merges the tail gate's 430 um of res_high_po drawn as 23 straight units, but each unit brings its
+   own contact heads, so the string reads 148 k against 140 k. The schematic now lists the 23 units.
+
+Margins of the enlarged amplifier after extraction
+   The pole-zero margins are 58.6, 57.6 and 56.4 degrees at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90 on the
+   extracted core, against 64.3, 65.6 and 61.7 on the schematic, and the first-order loop gain at 2 MHz is
+   31.2 at ss_0C_1v70 against the 30 that the chain's gain needs. The 32 pair fingers add 25 fF to the
+   virtual ground, and Magic counts the 0.99 pF compensation capacitor's plates twice (41 fF).
+
+Column heights
+   The core's columns now take their own heights, and its box went from 379.6 by 218.9 um (83,096 um2) to
+   382.4 by 210.1 um (80,344 um2). The box less the union of the nine blocks' boxes fell from 49.7% to
+   44.7%. The pole-zero column (77 um of strings, the amplifier and a 53 um capacitor array) still sets the
+   height, and the enlarged amplifier (102 by 55.2 um against 99.2 by 43.3 um) took back most of what the
+   uneven columns saved. The damping capacitor sits at the foot of the stage1 riser beside the driver,
+   about 6 um from the cascodes.
+
 MIM plates counted twice by the extraction
    Magic's sky130A extraction adds a capacitor between the two plates of every cap_mim_m3_1, 0.084 fF per
    um2 of capm (the metal4 over metal3 overlap, which its capm plane does not shield), on top of the
@@ -543,3 +579,12 @@ Buffer noise over the wider band
    mirror is now 34/2, which the higher cascode source (about 0.3 V) allows, and the buffer puts
    34 nV/rtHz on out. The tail's fourteen 4/2 units keep 0.27 V across them at ss_0C_1v70 against a
    saturation voltage of 0.15 V.
+
+Time steps of the transient testbenches
+   After the repairs, the extracted core holds 1483 wiring capacitors (1028 before) and two amplifiers of
+   32 pair fingers each, and a pulse testbench run took 6.6 minutes of CPU at tt_25C_1v80 against 3.7
+   before. Every deck capped its step at 0.5 to 1 ns. The whole-channel transients (pulse, wake-up) now
+   cap it at 4 ns and the linearity and model transients at 2 ns, and the linearity record ends at 1.1 us
+   in place of 1.6 us, 0.7 us past the latest peak as the tail measurement needs. At tt_25C_1v80 the full
+   scale moved by 0.2 mV and the peaking time by 0.12 ns, the INL from 0.0126 to 0.0128% and the model's
+   error not at all, and the runs took 275, 53 and 63 s in place of 393, 192 and 143 s.
