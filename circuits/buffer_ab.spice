@@ -16,8 +16,8 @@ xcbp vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ quiet cascode gate
 * pole of the output stage's local loop. The lvt cascodes give a larger gm at 80 ua and lift s2 to
 * about 0.3 V, which lets the mirror run at a lower gm and noise.
 xt tail ib vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ 14 units, 140 ua
-xin1 f1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
-xin2 f2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large against 1/f
+xin1 f1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 2 units of 40/2, four times the first pair's area against offset
+xin2 f2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 2 units of 40/2, four times the first pair's area against offset
 xf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=202.5 l=2 nf=15 ad=31.32 as=31.32 pd=220.6 ps=220.6 $ 15 units, 150 ua
 xf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=202.5 l=2 nf=15 ad=31.32 as=31.32 pd=220.6 ps=220.6 $ 15 units, 150 ua
 xc1 a1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode

@@ -58,12 +58,12 @@ xsrs_t0 rs_b rs_a t0_b t0 vss trim_switch w=20
 xsrs_t1 rs_a vg t1_b t1 vss trim_switch w=20
 
 * pole, rf string with its segments at the virtual ground
-* The segments are 7% short of r/6 and r/3, so rf cf grows 7% less with the code than the other time
+* The segments are 4% short of r/6 and r/3, so rf cf grows 4% less with the code than the other time
 * constants. The amplifiers' and the buffer's delays do not scale, so the chain's gain rises with the
 * time base, and the pole-zero stage's smaller share cancels it (full scale flat over the codes).
-xrf0 pz rf_b vss sky130_fd_pr__res_high_po w=1 l=33.54  $ 0.77 r of 14.7 k, tau_d 29.4 ns at m = 1
-xrf1 rf_b rf_a vss sky130_fd_pr__res_high_po w=1 l=5.79  $ 0.93 r/6 segment, t0
-xrf2 rf_a vg vss sky130_fd_pr__res_high_po w=1 l=12.81  $ 0.93 r/3 segment, t1
+xrf0 pz rf_b vss sky130_fd_pr__res_high_po w=1 l=33.20  $ 0.76 r of 14.7 k, tau_d 29.4 ns at m = 1
+xrf1 rf_b rf_a vss sky130_fd_pr__res_high_po w=1 l=6.01  $ 0.96 r/6 segment, t0
+xrf2 rf_a vg vss sky130_fd_pr__res_high_po w=1 l=13.26  $ 0.96 r/3 segment, t1
 
 * rf trim switches
 * They sit where the swing is a few mV, so their on-resistance does not follow the signal and their

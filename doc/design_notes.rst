@@ -534,8 +534,8 @@ Full scale tied to the trim code
    now twice as wide as the R12 switches, each switched Sallen-Key segment carries one switch's typical
    on-resistance more, and Rf's segments are short of r/6 and r/3, so the pole-zero stage's share of the
    gain grows less with the code and cancels the rest. They were 11% short with the first buffer and are
-   7% short with the present one, whose response is flat in the band. The full scale then moves by about
-   0.7% over the codes at each corner.
+   4% short with the present buffer and amplifiers, whose own delays are shorter. The full scale then
+   moves by about 0.6% over the codes at each corner (schematic).
 
 Trim line ripple at the virtual grounds
    Rs switches four times as wide as Rf's (to hold the Rs to Rf ratio exactly) took the supply rejection
@@ -554,6 +554,17 @@ Rejection that leaned on the trim lines
    then redesigned for its response in the band (see below), which also took its own path down, and the
    channel's rejection on the extracted core is 49.7 dB at tt_25C_1v80, 47.9 dB at ss_0C_1v70 and
    50.7 dB at ff_70C_1v90, with 30.6 dB or more at 10 MHz (``psrr``).
+
+Offset of the extracted channel
+   The first sign-off run with the enlarged opamp_fc failed the project's row baseline_offset_3sigma:
+   25.8 mV against 25 mV over the 30 fixed-seed samples on the extracted core (``psrr``), against 19.0 mV
+   on the schematic. One sample lay at 22.8 mV. Over four seeds the extracted core's sigma was 8.1, 5.5,
+   5.1 and 6.4 mV (6.4 pooled) and the schematic's 4.7, 5.7, 5.2 and 5.2 mV, so seed 1 was an unlucky
+   draw of the core's devices and the extracted sigma runs about 20% above the schematic's for a reason
+   not separated. The buffer's offset reached out with its gain of 2.08, a quarter of the variance, so its
+   pair went from 40/1 to 80/2 (four times the area, in two units). The longer pair kept the buffer's
+   margin at 63 degrees at ff_70C_1v90, where 160/1 left 47.8 degrees. The row reads 24.4 mV with seed 1
+   on the extracted core, and 19.9 and 16.7 mV with seeds 1 and 2 on the schematic.
 
 Buffer response in the band
    In place at trim code 01, the buffer's gain from sk to out rose 1.3% near 4.5 MHz at tt_25C_1v80 and

@@ -6,7 +6,7 @@ from trim_switch import STRING_CHANNEL_Y, STRING_GATES, switch_row
 # units from a tt operating point of the kit's model at 25 C
 RPZ_W, RPZ_L = 0.36, 42.30    # r/12 of rpz, 40.69 k
 RS_W, RS_L = 4.0, 2.46        # rs/12, 300 ohm
-RF_L = (33.54, 5.79, 12.81)   # rf, then its t0 and t1 segments, 1 um wide
+RF_L = (33.20, 6.01, 13.26)   # rf, then its t0 and t1 segments, 1 um wide
 CPZ_SIDE = 15.655             # 0.5005 pF, a quarter of cpz and of cf
 
 

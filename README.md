@@ -99,45 +99,53 @@ at each trim code (the pulse bench on the extracted core at tt_25C_1v80, as `mak
 
 ## Layout
 
-The core, from the pole-zero stage through the Sallen-Key stage, is drawn by `layout/shaper_core.py` with
-klayout.db (`make gds` writes `build/gds/shaper_core.gds`). It measures 377.5 um by 217.7 um, 0.082 mm2.
-The three amplifiers sit side by side, the MIM arrays above them in common-centroid arrays with dummy
-rings, and the resistor strings below, with R11 and R12 and R21 and R22 interdigitated from equal units.
-`signoff run signoff/shaper_core.toml` signs it off alone: DRC in KLayout's and Magic's decks, LVS, and the
-INL row at out with the extracted core between the schematic bias and buffer, which it holds at 0.12%,
-0.03% and 0.12% at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90 (signoff labels these "layout"). A planted
-layout fault (one Cf unit typed as a dummy) must fail its LVS, and does. The plot is made by `make plots`:
+The core, from the pole-zero stage through the Sallen-Key stage, is drawn with klayout.db by one short
+script a block under `layout/`, which mirrors `circuits/`: `opamp_fc.py`, `ota_fc.py`, `trim_switch.py`,
+`pz_stage.py`, `lpf1.py` and `sallen_key.py` draw the blocks, `shaper_core.py` places and wires them, and
+`draw.py` holds the drawing functions that they share (`make gds` writes `build/gds/shaper_core.gds`). The
+core measures 382.4 um by 210.1 um, 0.080 mm2 (82,179 um2 before the repairs of the review). The three
+amplifiers sit side by side, the MIM arrays above them in common-centroid arrays with dummy rings, and the
+resistor strings below, with R11 and R12 and R21 and R22 interdigitated from equal units. Each column takes
+its own height. Every matched group of the amplifiers gives both halves the same distances to the ends of
+its diffusion, and `make gds` writes each finger's distances beside the GDS for the stress testbench. vss
+tracks keep the hold lines away from vbl. `signoff run signoff/shaper_core.toml` signs the core off alone:
+DRC in KLayout's and Magic's decks, LVS, and the INL row at out with the extracted core between the
+schematic bias and buffer (signoff labels these "layout"). A planted layout fault (one Cf unit typed as a
+dummy) must fail its LVS. The plot is made by `make plots`:
 
 ![drawn core](doc/layout_shaper_core.png)
 
 ## Use
 
 Two commands do all the set-up on a fresh machine of the project's kind (the chip machine, which carries
-ngspice, Icarus Verilog, Yosys, KLayout with its Python module, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`):
+ngspice, Icarus Verilog, Yosys, KLayout with its Python module, Magic, Netgen, OpenROAD and the SKY130 PDK
+under `$PDK_ROOT`). Both install the Python packages of `requirements.txt` and build what they need.
+
+| command | what it does | run time |
+|---|---|---|
+| `make pulse` | the full-scale pulse through the whole channel with the extracted core at tt_25C_1v80, at each trim code, with its plot in `build/pulse_tt_25C_1v80.png` | about 5 minutes on one core |
+| `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest) | @TEST_TIME@ |
+
+The other targets:
 
 | command | what it does |
 |---|---|
-| `make pulse` | the full-scale pulse through the whole channel at tt_25C_1v80, at each trim code, with its plot in `doc/pulse_tt_25C_1v80.png` |
+| `make gds` | draws the core into `build/gds/shaper_core.gds`, with the finger table of its matched groups |
+| `make rtl`, `make model` | the sequencer for Icarus and as kit cells, and the compiled Verilog-A model |
+| `make logic` | the sequencer's testbench and reset test alone |
 | `make flow` | the sequencer through the OpenROAD flow in `build/flow`, printing its worst slacks and violations |
-| `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest); 40 to 45 minutes on 8 cores |
 | `make datasheet` | `doc/datasheet.md` and its curves, from the records that the last `make test` left in `build/signoff` |
-
-`make corners` runs every testbench at each of the three corners with `signoff sim` and writes the figures
-and row verdicts to `doc/corners.md`, with the rows that name tt alone marked at the other corners. The
-committed record was made before the model, the logic's testbenches and the power testbench with the logic
-as kit cells, so it lacks their rows and gives the power-down current without the logic. The sign-off's
-records and the datasheet hold the current figures. `make gds` draws the core, and `make plots` draws its
-picture and the routed sequencer's.
-
-`make test` runs longer than the 30 minutes that CI aims at, because each of the power testbench's twelve
-runs (typical, eight samples, three corners at 70 C) takes 10 to 14 minutes with the logic at transistor
-level; the sign-off's spec check took 29 to 35 of those minutes. `make logic` runs the sequencer's testbench and
-reset test alone.
+| `make pulse-plot` | the README's pulse plot, `doc/pulse_tt_25C_1v80.png`, from a pulse run at tt_25C_1v80 |
+| `make plots` | the pictures of the drawn core and of the routed sequencer |
+| `make overload` | overload recovery at every corner, recorded in `doc/overload.md` |
+| `make spectrum` | pulse-height spectra through the model, recorded in `doc/spectrum.md` and `doc/spectrum.png` |
+| `make corners` | every testbench at each corner, recorded in `doc/corners.md` |
 
 `make spectrum` runs the model bench at tt_25C_1v80 and, with the model card that it writes, pulse-height
-spectra of a synthetic 511 keV source through the model at 100 kcps and 1 Mcps. It records them in
-`doc/spectrum.md` and `doc/spectrum.png`. The spectra take about three minutes on one core after the model
-bench's own run.
+spectra of a synthetic 511 keV source through the model at 100 kcps and 1 Mcps. The spectra take about
+three minutes on one core after the model bench's own run. The committed `doc/corners.md` and
+`doc/spectrum.md` were made before the repairs described in the design notes, and no longer match the
+channel. The sign-off's records and the datasheet hold the current figures.
 
 `signoff` is a tool that the project needs and does not contain: it is the sign-off command installed on
 the machine (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. While rows stand
@@ -161,13 +169,13 @@ in `signoff/pending` a run ends SIGNOFF OPEN.
 | path | contents |
 |---|---|
 | `circuits/` | one subcircuit a file: `bias`, `ota_fc`, `opamp_fc`, `pz_stage`, `lpf1`, `sallen_key`, `trim_switch`, `shaper_core`, `buffer_ab`, `shaper_analog`, `sequencer_io`, `shaper`, and `sequencer_gates` and `shaper_gates`, the channel with its sequencer as kit cells |
-| `layout/` | the drawing script of the core and the script that plots a GDS |
+| `layout/` | one drawing script a block of the core, their shared drawing functions (`draw.py`), the core's assembly (`shaper_core.py`) and the script that plots a GDS |
 | `flow/` | the sequencer's OpenROAD flow: its script, configuration, constraints and timing script |
 | `model/shaper.va` | the channel's behavioural model for OpenVAF |
 | `rtl/` | the sequencer (run under d_cosim with Icarus in the channel's transients, and as kit cells in the power testbench), its testbench and its reset test |
 | `synth/` | synthesis of the sequencer to sky130_fd_sc_hd cells, and the writer of its transistor-level subcircuit (`make rtl`) |
-| `benches/` | ngspice testbenches, the scripts of the command benches (`pulse`, `wakeup`) and the generators of the corner record and the spectra |
-| `shaper_measure/` | measurement of peaking, tail, linearity, wake-up, the peak heights of a pulse train and a photopeak from ngspice waveforms, and the routed sequencer's figures from the flow's reports |
+| `benches/` | ngspice testbenches, the scripts of the command benches (`pulse`, `wakeup`, `power`, `model`, `stress`, `overload`, `logic`) and the generators of the corner, overload and spectrum records and of the datasheet |
+| `shaper_measure/` | measurement of peaking, tail, code spread, linearity, wake-up and hold release, power, stress offsets, the peak heights of a pulse train and a photopeak from ngspice waveforms, the sequencer's state for the power testbench, the input-net check of the netlists, and the routed sequencer's figures from the flow's reports |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | datasheet and its template, design review, design notes, the corner record, the spectrum record and the plots |
+| `doc/` | datasheet and its template, design review, design notes, the corner, overload and spectrum records, and the plots |

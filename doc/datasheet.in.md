@@ -252,7 +252,7 @@ holds until they recover. No transistor sits on the input node or on the far pla
 ## Trim
 
 The trim pins set T, which scales Rpz, Rs, R11, R12, R21 and R22 by m = 0.75 + T/6 and Rf by
-1 + 0.93 (m - 1). The amplifiers' and the buffer's delays do not scale with the code, so with every time
+1 + 0.96 (m - 1). The amplifiers' and the buffer's delays do not scale with the code, so with every time
 constant scaled alike the full scale would rise with m (by 3.5% from code 00 to 11 at tt_25C_1v80 on the
 schematic). Rf's shallower law takes that back, and the full scale at each code is within the
 fullscale_code_spread row. R12/R11, which sets the first-order gain, does not move with the code.
