@@ -515,6 +515,14 @@ Misspelled model parameter
    ngspice only warns of a card parameter that the model lacks and runs on with its default. The model
    bench and the spectra fail on that warning.
 
+Datasheet left behind the benches
+   The datasheet and the README's results kept the figures of a sign-off run made before the buffer
+   redesign, such as 86 degrees of buffer phase margin at tt_25C_1v80, where the extracted core's sign-off
+   now gives 68. The generator had failed on the newer records and was not run again. The wake-up bench had
+   added hold to its saved waves, the inl bench's vbl current is an ngspice min and max measure, printed
+   with its time ("at="), and the stress bench had no view. The readers now take all three, and both
+   documents were generated again from CI's sign-off records.
+
 Repairs after the review of the built channel
 ---------------------------------------------
 

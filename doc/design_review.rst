@@ -29,7 +29,7 @@ limit was eased. The last column names the testbench or run that covers each fin
        of the gain, and the loss moves with the code.
      - serious
      - ``opamp_fc`` adds a class-A output stage with cascode compensation to the folded cascode. The buffer
-       gain (2.10) is set from the simulated chain at tt.
+       gain, 2.08, is set from the simulated chain.
      - ``stability``: loop gain at 2 MHz (``loop2meg_pz``, ``loop2meg_lpf``, at least 30); ``pulse``: full
        scale at all four codes
    * - R3
@@ -104,7 +104,7 @@ limit was eased. The last column names the testbench or run that covers each fin
      - The power total was misadded, and the beta multiplier's currents rise 27 to 55% at ff_70C_1v90.
      - minor
      - Budget corrected to 1.42 mA and 2.56 mW at tt. The datasheet gives the active power at each
-       corner from the power-down row's runs at 70 C (3.66 mW at ff_70C_1v90).
+       corner from the power-down row's runs at 70 C.
      - ``power`` at tt and at 70 C at every corner; the datasheet's power section
    * - S1
      - The INL row divides by the 350 mV full scale of out. Measured at the core's sk node, where full scale
@@ -120,7 +120,8 @@ Layout and first-cut review
 The plan for the drawn core and the model was read against the built channel and the sign-off rules, and
 the first cut was then read as a design review from its netlists, benches, waveforms and figures at all
 three corners. Neither review simulated anything of its own. Findings L1 to L5 come from the first, B1 to
-B3 from the second, which found no fault that fails a row.
+B3 from the second, which found no fault that fails a row, and B4 from the datasheet read against the
+built channel.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +172,7 @@ B3 from the second, which found no fault that fails a row.
        a model would follow the faulty buffer.
      - serious
      - The model bench prints every parameter that it fits in place, and the project's rows bound those
-       that the design fixes by ratio: the buffer gain within 1% of 2.15, the first-order gain within 1%
+       that the design fixes by ratio: the buffer gain within 1% of 2.08, the first-order gain within 1%
        of 2, and the Sallen-Key Q within 0.64 to 0.70. The planted fault
        ``tests/faults/buffer_r2_unit_missing.patch`` removes that unit.
      - ``model``: rows ``model_gain_buffer``, ``model_gain_lp`` and ``model_q_sk``; the fault, caught by
@@ -198,3 +199,9 @@ B3 from the second, which found no fault that fails a row.
      - ``make corners`` runs every bench at each corner through ``benches/record_corners.py`` and writes
        ``doc/corners.md``, with tt-only rows and failures marked.
      - ``doc/corners.md``; ``tests/test_measure_record.py``
+   * - B4
+     - The datasheet and README gave 86 deg of buffer margin, from before the buffer redesign, against
+       63 to 71 deg.
+     - minor
+     - Both generated again from the sign-off records.
+     - ``make datasheet``

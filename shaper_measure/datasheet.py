@@ -25,6 +25,7 @@ FIXED_VIEWS = {
     "logic": "RTL in Icarus",
     "flow": "routed layout",
     "switch": "schematic, trim switch alone",
+    "stress": "drawn fingers' distances, schematic operating point",
 }
 
 

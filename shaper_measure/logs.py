@@ -13,13 +13,27 @@ def _printed_values(text, name):
     return values[0]
 
 
-def printed_figure(text, name):
-    """The one value that a simulation log prints as 'name = value'."""
-    value = _printed_values(text, name)
+def _number(text):
     try:
-        return float(value)
+        return float(text)
     except ValueError:
-        raise MeasureError(f"{name} is printed as {value!r}") from None
+        return None
+
+
+def printed_figure(text, name):
+    """The one value that a simulation log prints as 'name = value', or as an ngspice measure's
+    'name = value at= time' or 'name = value from= start to= end'."""
+    value = _printed_values(text, name)
+    words = value.split()
+    figure = _number(words[0]) if words else None
+    suffix = words[1:]
+    if len(suffix) % 2 or (suffix and suffix[::2] not in (["at="], ["from=", "to="])):
+        figure = None
+    elif any(_number(word) is None for word in suffix[1::2]):
+        figure = None
+    if figure is None:
+        raise MeasureError(f"{name} is printed as {value!r}")
+    return figure
 
 
 def printed_count(text, name):

@@ -33,6 +33,25 @@ def test_garbled_value_fails():
         printed_figure("buffer_slew_v_per_us = nan(ind)x\n", "buffer_slew_v_per_us")
 
 
+MEASURE_LOG = """vbl_pulse_max_ua    =  5.417000e+00 at=  1.832000e-07
+vbl_pulse_min_ua    =  -2.128732e+01 at=  2.141947e-07
+vbl_mean_ua         =  -3.500000e+00 from=  1.000000e-07 to=  1.100000e-06
+"""
+
+
+def test_measure_value_not_its_time():
+    assert printed_figure(MEASURE_LOG, "vbl_pulse_max_ua") == pytest.approx(5.417)
+    assert printed_figure(MEASURE_LOG, "vbl_pulse_min_ua") == pytest.approx(-21.28732)
+    assert printed_figure(MEASURE_LOG, "vbl_mean_ua") == pytest.approx(-3.5)
+
+
+@pytest.mark.parametrize("value", ["at= 2e-07", "-21.3 at=", "-21.3 at= x", "-21.3 to= 1e-6", "-21.3 from= 0",
+                                   "-21.3 at= 1e-7 at= 2e-7", "-21.3 2e-07"])
+def test_garbled_measure_fails(value):
+    with pytest.raises(MeasureError):
+        printed_figure(f"vbl_pulse_min_ua = {value}\n", "vbl_pulse_min_ua")
+
+
 BENCH_LOG = """FAIL at 3600007 ps: cycle check, en rose at 550000 ps: hold=0 ready=0, expected 10 or 10
 checks = 387056
 failures = 3140

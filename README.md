@@ -21,61 +21,68 @@ sequencer releases it from hold after a counted delay and raises ready.
 
 ## Results
 
-Each row is judged at tt_25C_1v80, ss_0C_1v70 and ff_70C_1v90 unless it names tt alone, and mismatch rows
-take eight fixed-seed samples at tt. The extracted column comes from `signoff run signoff/shaper.toml` (the
-run in `make test`): the drawn core as Magic extracts it (capacitance only), between the schematic bias,
-buffer, hold drive and sequencer interface, which keep their junction areas and estimated wire loads. The
-schematic column comes from `signoff sim signoff/shaper.toml ... --schematic`, the same benches with every
-block as a schematic, and the drawn blocks without wire loads. signoff labels every whole-channel row
-"on the schematic", because the bias and the buffer are not drawn. Each cell gives the tt figure, then the
-worst corner or sample. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row's minimum,
-typical and maximum from the same run, with its curves.
+Every figure in this section comes from the records of CI's sign-off run, `signoff run signoff/shaper.toml`
+and `signoff run signoff/shaper_core.toml` (the runs in `make test`). Each row is judged at tt_25C_1v80,
+ss_0C_1v70 and ff_70C_1v90 unless it names tt alone. The mismatch rows take eight fixed-seed samples at
+tt, and the three-sigma row thirty. Every whole-channel row ran the drawn core as Magic extracts it
+(capacitance only, 1483 wiring capacitors) between the schematic bias, buffer, hold drive and sequencer
+interface, which keep their junction areas and estimated wire loads. signoff labels these rows "on the
+schematic", because the bias and the buffer are not drawn. The switch row holds one trim switch alone as a
+schematic, the stress row simulates the drawn fingers at the schematic's operating point, and the
+sequencer's rows run the RTL and the routed layout. The schematic view of the channel
+(`signoff sim ... --schematic`) is not part of the sign-off run and is not given here. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives every row's minimum, typical and maximum from the same records,
+with its curves.
 
-| row | limit | schematic | extracted core | status |
+| row | limit | tt_25C_1v80 | over the corners or samples | status |
 |---|---|---|---|---|
-| peaking time, 300 mV input, best code | 75 to 130 ns | 96.1 ns; 108.5 ns ss | 102.0 ns; 114.7 ns ss | met |
-| tail from 500 ns after the peak, best code | 1% at most | 0.52%; 0.52% tt | 0.26%; 0.26% tt | met |
-| tail at the default code 10 (stretch) | printed | 0.50%; 2.15% ss | 0.83%; 2.58% ss | printed |
-| full scale at tt (function_tt) | 332.5 to 367.5 mV | 364.2 mV | 351.8 mV | met |
-| full scale at every corner (function) | 315 to 385 mV | 341.1 mV ss, 390.4 mV ff | 330.6 mV ss, 374.3 mV ff | met on the extracted core; the schematic misses at ff |
-| peak-height INL at out, ten amplitudes | 0.5% at most | 0.14%; 0.15% ff | 0.12%; 0.12% ff | met |
-| supply rejection, 10 kHz to 1 MHz | 40 dB at least | 49.4 dB; 47.6 dB ss | 50.8 dB; 48.9 dB ss | met |
-| the same over mismatch | 40 dB at least | 48.4 dB | 49.3 dB | met |
-| supply rejection at 10 MHz (stretch) | 30 dB at least | 25.9 dB; 24.6 dB ss | 26.5 dB; 25.1 dB ss | missed, stretch |
-| output noise, 1 kHz to 100 MHz, .noise estimate | 600 uV at most | 410 uV | 398 uV | met |
-| active power, logic as kit cells | 3.6 mW at most | not run with the cells | 2.57 mW; 2.71 mW sample | met |
-| power-down current at 70 C, logic as kit cells (stretch) | 1 uA at most | not run with the cells | 0.251 uA; 0.365 uA ff | met |
+| peaking time, 300 mV input, best code | 75 to 130 ns | 96.0 ns | 96.0 to 104.9 ns | met |
+| tail from 500 ns after the peak, best code | 1% at most | 0.21% | 0.13 to 0.29% | met |
+| tail at the default code 10 (stretch) | printed | 0.88% | 0.56 to 2.63% | printed |
+| full scale at tt (function_tt) | 332.5 to 367.5 mV | 351.3 mV | | met |
+| full scale at every corner (function) | 315 to 385 mV | 351.3 mV | 348.3 to 356.9 mV | met |
+| full scale over the four trim codes, (max - min) over mean (own row) | 2% at most | 0.42% | 0.42 to 0.94% | met |
+| peak-height INL at out, ten amplitudes | 0.5% at most | 0.015% | 0.015 to 0.058% | met |
+| the same in the drawn-core configuration | 0.5% at most | 0.015% | 0.015 to 0.058% | met |
+| supply rejection, 10 kHz to 1 MHz | 40 dB at least | 49.6 dB | 46.9 to 51.2 dB | met |
+| the same over mismatch | 40 dB at least | | 48.3 to 50.9 dB | met |
+| supply rejection at 10 MHz (stretch) | 30 dB at least | 28.7 dB | 28.0 to 28.8 dB | missed, stretch |
+| output noise, 1 kHz to 100 MHz, .noise estimate | 600 uV at most | 417 uV | tt alone | met |
+| active power, logic as kit cells | 3.6 mW at most | 2.83 mW | 2.70 to 2.95 mW over the samples | met |
+| power-down current at 70 C, logic as kit cells (stretch) | 1 uA at most | 0.228 uA | 0.199 to 0.349 uA | met |
 | wake-up from en | 10 us at most | 3.6 us | 3.6 us | met |
-| phase margin, pole-zero stage | 45 deg at least | 67.2 deg; 66.8 ff | 55.7 deg; 54.1 ss | met |
-| phase margin, first-order stage | 45 deg at least | 69.4 deg; 68.4 ff | 59.5 deg; 57.1 ss | met |
-| phase margin, Sallen-Key stage | 45 deg at least | 68.7 deg; 67.5 ss | 73.4 deg; 72.9 ff | met |
-| phase margin, buffer | 45 deg at least | 86.1 deg; 83.3 ss | 86.2 deg; 83.3 ss | met |
+| phase margin, pole-zero stage | 45 deg at least | 58.6 deg | 56.4 to 58.6 deg | met |
+| phase margin, first-order stage | 45 deg at least | 70.2 deg | 66.7 to 73.0 deg | met |
+| phase margin, Sallen-Key stage | 45 deg at least | 80.5 deg | 80.4 to 80.5 deg | met |
+| phase margin, buffer into 20 pF | 45 deg at least | 68.3 deg | 63.3 to 70.5 deg | met |
 | start-up: slow ramp over en rising | 0.95 to 1.05 | 1.00 | 1.00 | met |
-| Sallen-Key switch on-resistance spread (own row, the bench holds no core) | 115 ohm at most | 79 ohm; 79 ohm tt | 79 ohm; 79 ohm tt | met |
-| buffer slewing over the pulse's steepest rise (own row) | 2 at least | 2.93; 2.70 ss | 3.26; 2.99 ss | met |
-| output baseline out - vbl (own row) | within 45 mV | 0.1 mV; -22.1 mV sample | 0.1 mV; 44.2 mV sample | met |
-| model against transistors, peak height at ten amplitudes | 2% at most | | 0.88%; 0.91% ff | met |
-| first-order gain as the model fits it (own row) | 1.98 to 2.02 | | 2.002; 1.995 ss | met |
-| buffer gain as the model fits it (own row) | 2.1285 to 2.1715 | | 2.153; 2.152 ss | met |
-| Sallen-Key Q as the model fits it (own row) | 0.64 to 0.70 | | 0.668; 0.658 ff | met |
+| Sallen-Key switch on-resistance spread (own row) | 115 ohm at most | 79 ohm | 39 to 79 ohm | met |
+| buffer slewing over the pulse's steepest rise (own row) | 2 at least | 3.87 | 3.50 to 4.51 | met |
+| output baseline out - vbl (own row) | within 45 mV | -0.03 mV | -0.14 to 0.11 mV; -12.0 to 2.8 mV over the samples | met |
+| out - vbl, mean and three sigma over 30 samples (own row) | within 25 mV | | -23.9 to 24.4 mV | met |
+| input offset from diffusion stress in a drawn matched group (own row) | 0.5 mV at most | 0.000 mV | tt alone | met |
+| model against transistors, peak height at ten amplitudes | 2% at most | 0.03% | 0.03 to 0.35% | met |
+| first-order gain as the model fits it (own row) | 1.98 to 2.02 | 2.006 | 2.006 to 2.007 | met |
+| buffer gain as the model fits it (own row) | 2.0592 to 2.1008 | 2.079 | 2.079 to 2.080 | met |
+| Sallen-Key Q as the model fits it (own row) | 0.64 to 0.70 | 0.670 | 0.659 to 0.678 | met |
 | sequencer testbench failures, unknown outputs after reset (RTL in Icarus) | 0, 0 | 0, 0 | | met |
-| sequencer's routed layout: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 22.213 ns, 0.114 ns, 0 (routed) | met |
+| sequencer's routed layout: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 22.213 ns, 0.114 ns, 0 | | met |
 
-The loop gain at 2 MHz, which the stability testbench prints beside each margin, is 92 (pole-zero) and 42
-(first-order) at tt on the extracted core, and at least 68 and 34 at ss_0C_1v70. The output baseline's
-spread over the mismatch samples (up to 44.2 mV on the extracted core) nearly fills the 45 mV that the
-headroom plan allows. Every bench of the channel prints `core_caps`, the count of wiring capacitors of the
-core in the netlist that it ran (1028 extracted, 0 on the schematic), and the project's rows `extracted_*`
-hold it. `make corners` records every bench's
-figures at each corner in `doc/corners.md`.
+The loop gain at 2 MHz, which the stability testbench prints beside each margin, is 80 (pole-zero) and 40
+(first-order) at tt_25C_1v80, and 57.6 and 31.2 at ss_0C_1v70, their lowest corner. The output baseline's three-sigma
+spread over 30 samples, 24.4 mV, nearly fills its 25 mV row. Every bench of the channel prints `core_caps`,
+the count of wiring capacitors of the core in the netlist that it ran (0 for the schematic core), and the
+project's rows `extracted_*` hold it above zero. `make corners` records every bench's figures at each
+corner in `doc/corners.md`.
 
 The model's rows come from the model bench in the same run. At each corner it fits the parameters of
 `model/shaper.va` to the stage responses of the channel with the extracted core, probed in place in one ac
 run, and takes the output swing from two operating points with sk forced past full scale. It then runs the
 transistor channel and the model at the ten linearity amplitudes at trim code 10. The model is linear
-inside its soft output limits, and most of its 0.88% is the transistor channel's gain falling by about 1%
-from the smallest pulse to full scale. The project's rows on the fitted gains and Q catch a slip in a ratio
-that the function rows let through, such as one unit missing from the buffer's R2 string (a planted fault).
+inside its soft output limits. At ss_0C_1v70 its peaks fall short of the transistors' by a share that grows
+with the height, to 0.35% at full scale. The project's rows on the fitted gains and Q catch a slip in a
+ratio that the function rows let through, such as one unit missing from the buffer's R2 string (a planted
+fault).
 
 The sequencer's rows come from its own command benches in the same run. `logic` runs the self-checking
 testbench `rtl/sequencer_tb.sv` (387,056 checks against a reference model of the sequence, including en
@@ -89,11 +96,13 @@ The violations add the detailed router's DRC report and check_antennas.
 The power testbench runs the sequencer as kit cells at transistor level, synthesised from the RTL by
 `make rtl`, so power and power-down count the logic's current. The other transients run the logic under
 d_cosim, which draws no supply current. The power-down row's runs at 70 C also give the active power at
-each corner: 2.87 mW at tt, 2.33 mW at ss_0C_1v70 and 3.66 mW at ff_70C_1v90, where the beta multiplier's
+each corner: 3.17 mW at tt, 2.57 mW at ss_0C_1v70 and 4.03 mW at ff_70C_1v90, where the beta multiplier's
 currents rise (the specification bounds active power at tt alone). Noise is a .noise estimate, because
 ngspice devices are silent in transient.
+
 Rows that are not met, and the parts not built yet, are listed in `signoff/pending`. The full-scale pulse
-at each trim code (the pulse bench on the extracted core at tt_25C_1v80, as `make pulse` plots it):
+at each trim code, from the pulse bench's run at tt_25C_1v80 in the same sign-off (`make pulse-plot` draws
+it from a run of its own):
 
 ![full-scale pulse at tt_25C_1v80](doc/pulse_tt_25C_1v80.png)
 
@@ -124,7 +133,7 @@ under `$PDK_ROOT`). Both install the Python packages of `requirements.txt` and b
 | command | what it does | run time |
 |---|---|---|
 | `make pulse` | the full-scale pulse through the whole channel with the extracted core at tt_25C_1v80, at each trim code, with its plot in `build/pulse_tt_25C_1v80.png` | about 5 minutes on one core |
-| `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest) | @TEST_TIME@ |
+| `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest) | 15 minutes on 8 cores and 88 CPU minutes for `.ci/run` under `/usr/bin/time` |
 
 The other targets:
 

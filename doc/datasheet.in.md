@@ -346,9 +346,10 @@ alone. The power-down row gives the whole current at 70 C.
 ## Layout
 
 The core, from the pole-zero stage through the Sallen-Key stage, is drawn by `layout/shaper_core.py` and
-measures 377.5 um by 217.7 um. The three amplifiers sit side by side, with the MIM capacitors above them in
-common-centroid arrays and the resistor strings below. The bias, the buffer and the channel's top level
-are schematic, with junction areas and estimated wire loads.
+measures 382.4 um by 210.1 um (0.080 mm2, the bounding box that the drawn-core sign-off reports). The three
+amplifiers sit side by side, with the MIM capacitors above them in common-centroid arrays and the resistor
+strings below. The bias, the buffer and the channel's top level are schematic, with junction areas and
+estimated wire loads.
 
 ![drawn core](layout_shaper_core.png)
 

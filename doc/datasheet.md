@@ -12,9 +12,10 @@ rising it wakes in a counted sequence and raises ready once it has settled.
 ```
                 trim[1:0]: every shaping resistor x (0.75 + T/6)               hold (every stage)
                        |                                                          |
- in --Rs--[ pole-zero ]-- pz --[ first-order x(-2) ]-- lp --[ Sallen-Key x1 ]-- sk --[ class-AB x2.15 ]-- out (20 pF)
-          Rpz Cpz = 1 us       pole R12 C1                  f0, Q                     R2/R1 from unit resistors
-          |<------------------------------ shaper_core ------------------------------>|
+ in --[ pole-zero ]-- pz --[ first-order x(-2) ]-- lp --[ Sallen-Key x1 ]-- sk --[ class-AB x2.08 ]-- out (20 pF)
+      Rpz Cpz = 1 us       pole R12 C1                  f0, Q                     R2/R1 from unit resistors
+      Rs in series with Cpz
+      |<------------------------------ shaper_core ------------------------------>|
  vbl (0.9 V) is the reference of every stage
  en --> bias (beta multiplier, start-up, enable) --> 10 uA to each amplifier
  en, clk (20 MHz) --> sequencer --> hold, ready
@@ -22,9 +23,11 @@ rising it wakes in a counted sequence and raises ready once it has settled.
 
 The pole-zero stage cancels the detector's 1 us decay with a feedback zero (Rpz against Cpz). A third-order
 Bessel low-pass follows as a first-order active stage with a gain of -2 and a unity-gain Sallen-Key stage.
-The class-AB buffer restores the gain with a resistor ratio of 2.15 and drives a 20 pF line. The pole-zero
+The class-AB buffer restores the gain with a resistor ratio of 2.08 and drives a 20 pF line. The pole-zero
 and first-order stages invert, so both followers see positive-going pulses. Every shaping time constant is
 a res_high_po resistor against a MIM capacitor, and the two trim pins scale every shaping resistor together.
+A resistor Rs in series with Cpz limits the current that the input edge drives into the first stage, and it
+scales with the code too.
 A beta-multiplier reference biases the four amplifiers, and a small sequencer releases the hold switches
 after a counted delay and raises ready.
 
@@ -60,7 +63,158 @@ The testbenches drive vbl from 0.9 V through 10 ohm, in from a 50 ohm source and
 
 ## Electrical characteristics
 
-Every figure below was recorded by signoff in the runs of this table. The corners are tt_25C_1v80,
+### Shaping
+
+The peaking time runs from the input edge at half height to the output peak. The tail is the largest
+|out - baseline| from 500 ns after the peak, over the peak height. Both are taken with a 300 mV input at the
+best trim code, which the testbench chooses at each corner as a user would (see Trim).
+
+| parameter | min | typ | max | unit | limit | view | run | status |
+|---|---|---|---|---|---|---|---|---|
+| peaking time, 300 mV input, best code | 95.95 (tt_25C_1v80) | 95.95 | 104.9 (ss_0C_1v70) | ns | 75 to 130 ns | extracted core, schematic bias and buffer | shaper | met |
+| tail from 500 ns after the peak, best code | 0.1316 (ss_0C_1v70) | 0.2142 | 0.2864 (ff_70C_1v90) | % | at most 1 % | extracted core, schematic bias and buffer | shaper | met |
+| tail at the default code 10 | 0.5626 (ff_70C_1v90) | 0.8817 | 2.632 (ss_0C_1v70) | % | printed | extracted core, schematic bias and buffer | shaper | measured (stretch) |
+| full scale at out, 300 mV input, best code | 348.3 (ss_0C_1v70) | 351.3 | 356.9 (ff_70C_1v90) | mV | 315 to 385 mV; 332.5 to 367.5 mV at tt_25C_1v80 | extracted core, schematic bias and buffer | shaper | met |
+| full scale over the four trim codes, (max - min) over mean | 0.4163 (tt_25C_1v80) | 0.4163 | 0.9423 (ss_0C_1v70) | % | at most 2 % | extracted core, schematic bias and buffer | shaper | met |
+
+### Linearity
+
+The INL is the largest deviation of the peak height at out from its least-squares line over ten input
+amplitudes evenly spaced from 3 to 300 mV, over the 350 mV full scale. The drawn-core configuration runs
+the same testbench with the extracted core between the schematic bias and buffer.
+
+| parameter | min | typ | max | unit | limit | view | run | status |
+|---|---|---|---|---|---|---|---|---|
+| peak-height INL at out | 0.01508 (tt_25C_1v80) | 0.01508 | 0.0579 (ss_0C_1v70) | % | at most 0.5 % | extracted core, schematic bias and buffer | shaper | met |
+| peak-height INL at out, drawn-core configuration | 0.01508 (tt_25C_1v80) | 0.01508 | 0.0579 (ss_0C_1v70) | % | at most 0.5 % | extracted core, schematic bias and buffer | shaper_core | met |
+| buffer slewing capacity over the steepest full-scale rise | 3.504 (ss_0C_1v70) | 3.865 | 4.508 (ff_70C_1v90) |  | at least 2 | extracted core, schematic bias and buffer | shaper | met |
+
+![INL residuals at tt_25C_1v80](datasheet_inl.png)
+
+The residual of each amplitude at tt_25C_1v80, from the inl testbench's run in the channel's sign-off.
+
+### Supply rejection and noise
+
+Supply rejection is taken from vdd to out with the channel enabled and hold released. Noise is a .noise
+estimate of the output noise integrated from 1 kHz to 100 MHz, because ngspice devices are silent in
+transient. The sequencer is idle while the channel measures, since its clock is gated off once ready is set.
+
+| parameter | min | typ | max | unit | limit | view | run | status |
+|---|---|---|---|---|---|---|---|---|
+| supply rejection, lowest from 10 kHz to 1 MHz | 46.94 (ss_0C_1v70) | 49.59 | 51.19 (ff_70C_1v90) | dB | at least 40 dB | extracted core, schematic bias and buffer | shaper | met |
+| supply rejection at 10 MHz | 27.99 (ss_0C_1v70) | 28.73 | 28.77 (ff_70C_1v90) | dB | at least 30 dB | extracted core, schematic bias and buffer | shaper | missed (stretch) |
+| output noise, 1 kHz to 100 MHz |  | 416.8 |  | uV | at most 600 uV | extracted core, schematic bias and buffer | shaper | met |
+
+![supply rejection at tt_25C_1v80](datasheet_psrr.png)
+
+![output noise density at tt_25C_1v80](datasheet_noise.png)
+
+Supply rejection and output noise density at tt_25C_1v80, from the psrr and noise testbenches' runs in the
+channel's sign-off.
+
+### Power
+
+Active power is vdd times the mean supply current in the settled active state with the 20 MHz clock
+running, and the power-down current is the supply current with en low. The power testbench runs the
+sequencer as kit cells at transistor level, synthesised from its RTL, so both count the logic's current.
+Active power is judged at tt_25C_1v80 alone. The power-down row runs the same testbench at 70 C at every
+corner, and the active power of those runs gives the figure at the other corners. At ff_70C_1v90 it
+exceeds 3.6 mW, because the beta multiplier's currents rise there. The supply current at the operating
+point, which the psrr testbench prints at every corner, is the channel's alone (no clock, no logic).
+
+| parameter | min | typ | max | unit | limit | view | run | status |
+|---|---|---|---|---|---|---|---|---|
+| active power | 2.699 (sample 2) | 2.832 | 2.95 (sample 8) | mW | at most 3.6 mW | extracted core, schematic bias and buffer | shaper | met |
+| power-down current at 70 C | 0.1991 (ss_0C_1v70 temp=70) |  | 0.3494 (ff_70C_1v90 temp=70) | uA | at most 1 uA | extracted core, schematic bias and buffer | shaper | met (stretch) |
+
+| figure | tt_25C_1v80, temp 70 | ss_0C_1v70, temp 70 | ff_70C_1v90, temp 70 |
+|---|---|---|---|
+| active power | 3.168 mW | 2.569 mW | 4.03 mW |
+| power-down current | 0.2284 uA | 0.1991 uA | 0.3494 uA |
+
+From the power testbench's run logs in run shaper (extracted core, schematic bias and buffer).
+
+| figure | tt_25C_1v80 | ss_0C_1v70 | ff_70C_1v90 |
+|---|---|---|---|
+| supply current at the operating point | 1.573 mA | 1.256 mA | 2.121 mA |
+| bias reference current | 5.02 uA | 4.048 uA | 6.704 uA |
+
+From the psrr testbench's run logs in run shaper (extracted core, schematic bias and buffer).
+
+### Baseline reference
+
+vbl is the reference of every stage and carries the current of the buffer's gain resistors, which return to
+it. The testbenches drive vbl from 0.9 V through 10 ohm. The channel draws almost nothing from vbl at rest
+and returns current into it while a pulse is at out, so a shared vbl must be driven from an impedance that
+keeps the product of that current and its own impedance well under the 2 mV baseline tolerance of a
+neighbouring channel. Positive figures flow from vbl into the channel.
+
+| figure | tt_25C_1v80 | ss_0C_1v70 | ff_70C_1v90 |
+|---|---|---|---|
+| current from vbl at rest, hold released | 0.001723 uA | 0.007383 uA | -0.007428 uA |
+| least current from vbl during a full-scale pulse | -21.29 uA | -18.71 uA | -24.65 uA |
+| greatest current from vbl during a full-scale pulse | 3.772 uA | 4.188 uA | 3.165 uA |
+
+From the inl testbench's run logs in run shaper (extracted core, schematic bias and buffer).
+
+### Stability and start-up
+
+Each feedback amplifier's phase margin is taken in place with its real load, the buffer's with the 20 pF
+line. The start-up row divides the reference current after a slow vdd ramp with en high by its value when en
+rises on a settled supply.
+
+| parameter | min | typ | max | unit | limit | view | run | status |
+|---|---|---|---|---|---|---|---|---|
+| phase margin, pole-zero stage | 56.4 (ff_70C_1v90) | 58.59 | 58.59 (tt_25C_1v80) | deg | at least 45 deg | extracted core, schematic bias and buffer | shaper | met |
+| phase margin, first-order stage | 66.71 (ff_70C_1v90) | 70.24 | 72.99 (ss_0C_1v70) | deg | at least 45 deg | extracted core, schematic bias and buffer | shaper | met |
+| phase margin, Sallen-Key stage | 80.36 (ff_70C_1v90) | 80.5 | 80.5 (tt_25C_1v80) | deg | at least 45 deg | extracted core, schematic bias and buffer | shaper | met |
+| phase margin, buffer into 20 pF | 63.3 (ff_70C_1v90) | 68.32 | 70.55 (ss_0C_1v70) | deg | at least 45 deg | extracted core, schematic bias and buffer | shaper | met |
+| reference current after a slow ramp, over its settled value | 1 (tt_25C_1v80) | 1 | 1 (tt_25C_1v80) |  | 0.95 to 1.05 | extracted core, schematic bias and buffer | shaper | met |
+| Sallen-Key trim switch, on-resistance spread from 0.9 to 1.09 V | 39.08 (ff_70C_1v90) | 79.35 | 79.35 (tt_25C_1v80) | ohm | at most 115 ohm | schematic, trim switch alone | shaper | met |
+
+The pole-zero and first-order amplifiers drive resistor networks, so their loop gain at 2 MHz sets how well
+the chain's gain holds across the trim codes.
+
+| figure | tt_25C_1v80 | ss_0C_1v70 | ff_70C_1v90 |
+|---|---|---|---|
+| loop gain at 2 MHz, pole-zero stage | 80.43 | 57.56 | 114.7 |
+| loop gain at 2 MHz, first-order stage | 39.56 | 31.23 | 51.56 |
+| loop gain at 2 MHz, Sallen-Key stage | 13.63 | 10.06 | 18.55 |
+
+From the stability testbench's run logs in run shaper (extracted core, schematic bias and buffer).
+
+### Behavioural model
+
+`model/shaper.va` describes the channel as continuous-time equations for OpenVAF. At each corner the model
+testbench fits the model's parameters from the extracted channel's stage responses, then compares the
+model's peak heights with the transistors'. The fitted gains and Q are held to the ratios that set them.
+Long pulse-height spectra run on the model with `make spectrum`, which records them in
+[spectrum.md](spectrum.md).
+
+| parameter | min | typ | max | unit | limit | view | run | status |
+|---|---|---|---|---|---|---|---|---|
+| peak-height difference, model against transistors | 0.0293 (ff_70C_1v90) | 0.0334 | 0.349 (ss_0C_1v70) | % | at most 2 % | model against the extracted channel | shaper | met |
+| gain of the first-order stage, fitted | 2.006 (ss_0C_1v70) | 2.006 | 2.007 (ff_70C_1v90) |  | 1.98 to 2.02 | model against the extracted channel | shaper | met |
+| gain of the buffer, fitted | 2.079 (ff_70C_1v90) | 2.079 | 2.079 (ss_0C_1v70) |  | 2.059 to 2.101 | model against the extracted channel | shaper | met |
+| Q of the Sallen-Key stage, fitted | 0.6593 (ff_70C_1v90) | 0.6696 | 0.6783 (ss_0C_1v70) |  | 0.64 to 0.7 | model against the extracted channel | shaper | met |
+
+### Sequencer
+
+The sequencer's self-checking testbench and reset test run in Icarus. Its routed layout comes from the
+stock OpenROAD flow on sky130hd at 20 MHz and is timed with OpenRCX parasitics at the slow (ss_100C_1v60)
+and fast (ff_n40C_1v95) Liberty corners with a 5% derate.
+
+| parameter | min | typ | max | unit | limit | view | run | status |
+|---|---|---|---|---|---|---|---|---|
+| failed checks, self-checking testbench |  | 0 |  |  | at most 0 | RTL in Icarus | shaper | met |
+| outputs unknown after reset |  | 0 |  |  | at most 0 | RTL in Icarus | shaper | met |
+| worst setup slack, routed |  | 22.21 |  | ns | at least 0 ns | routed layout | shaper | met |
+| worst hold slack, routed |  | 0.114 |  | ns | at least 0 ns | routed layout | shaper | met |
+| routing, DRC and antenna violations |  | 0 |  |  | at most 0 | routed layout | shaper | met |
+
+### How the figures were established
+
+Every figure above was recorded by signoff in the runs of this table. The corners are tt_25C_1v80,
 ss_0C_1v70 (slow transistors, high resistors and capacitors) and ff_70C_1v90 (fast transistors, low resistors
 and capacitors). Rows over mismatch take eight fixed-seed samples at tt_25C_1v80. Min and max span the
 corners and samples that a row is judged at, with the place of each in parentheses, and typ is the figure at
@@ -82,151 +236,20 @@ flow testbench times the routed layout.
 
 | testbench | configuration | view | core_caps | run |
 |---|---|---|---|---|
-| pulse | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1028 | shaper |
-| inl | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1028 | shaper |
-| psrr | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1028 | shaper |
-| noise | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1028 | shaper |
-| power | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1028 | shaper |
-| wakeup | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1028 | shaper |
-| stability | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1028 | shaper |
-| startup | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1028 | shaper |
-| model | `signoff/shaper.toml` | model against the extracted channel | 1028 | shaper |
+| pulse | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1483 | shaper |
+| inl | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1483 | shaper |
+| psrr | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1483 | shaper |
+| noise | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1483 | shaper |
+| power | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1483 | shaper |
+| wakeup | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1483 | shaper |
+| stability | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1483 | shaper |
+| startup | `signoff/shaper.toml` | extracted core, schematic bias and buffer | 1483 | shaper |
+| model | `signoff/shaper.toml` | model against the extracted channel | 1483 | shaper |
 | logic | `signoff/shaper.toml` | RTL in Icarus |  | shaper |
 | flow | `signoff/shaper.toml` | routed layout |  | shaper |
 | switch | `signoff/shaper.toml` | schematic, trim switch alone |  | shaper |
-| inl | `signoff/shaper_core.toml` | extracted core, schematic bias and buffer | 1028 | shaper_core |
-
-### Shaping
-
-The peaking time runs from the input edge at half height to the output peak. The tail is the largest
-|out - baseline| from 500 ns after the peak, over the peak height. Both are taken with a 300 mV input at the
-best trim code, which the testbench chooses at each corner as a user would (see Trim).
-
-| parameter | min | typ | max | unit | limit | view | run | status |
-|---|---|---|---|---|---|---|---|---|
-| peaking time, 300 mV input, best code | 97.63 (ff_70C_1v90) | 102 | 114.7 (ss_0C_1v70) | ns | 75 to 130 ns | extracted core, schematic bias and buffer | shaper | met |
-| tail from 500 ns after the peak, best code | 0.2218 (ss_0C_1v70) | 0.263 | 0.263 (tt_25C_1v80) | % | at most 1 % | extracted core, schematic bias and buffer | shaper | met |
-| tail at the default code 10 | 0.6108 (ff_70C_1v90) | 0.8304 | 2.576 (ss_0C_1v70) | % | printed | extracted core, schematic bias and buffer | shaper | measured (stretch) |
-| full scale at out, 300 mV input, best code | 330.6 (ss_0C_1v70) | 351.8 | 374.3 (ff_70C_1v90) | mV | 315 to 385 mV; 332.5 to 367.5 mV at tt_25C_1v80 | extracted core, schematic bias and buffer | shaper | met |
-
-### Linearity
-
-The INL is the largest deviation of the peak height at out from its least-squares line over ten input
-amplitudes evenly spaced from 3 to 300 mV, over the 350 mV full scale. The drawn-core configuration runs
-the same testbench with the extracted core between the schematic bias and buffer.
-
-| parameter | min | typ | max | unit | limit | view | run | status |
-|---|---|---|---|---|---|---|---|---|
-| peak-height INL at out | 0.03423 (ss_0C_1v70) | 0.1187 | 0.1249 (ff_70C_1v90) | % | at most 0.5 % | extracted core, schematic bias and buffer | shaper | met |
-| peak-height INL at out, drawn-core configuration | 0.03423 (ss_0C_1v70) | 0.1187 | 0.1249 (ff_70C_1v90) | % | at most 0.5 % | extracted core, schematic bias and buffer | shaper_core | met |
-| buffer slewing capacity over the steepest full-scale rise | 2.989 (ss_0C_1v70) | 3.264 | 3.757 (ff_70C_1v90) |  | at least 2 | extracted core, schematic bias and buffer | shaper | met |
-
-![INL residuals at tt_25C_1v80](datasheet_inl.png)
-
-The residual of each amplitude at tt_25C_1v80, from the inl testbench's run in the channel's sign-off.
-
-### Supply rejection and noise
-
-Supply rejection is taken from vdd to out with the channel enabled and hold released. Noise is a .noise
-estimate of the output noise integrated from 1 kHz to 100 MHz, because ngspice devices are silent in
-transient. The sequencer is idle while the channel measures, since its clock is gated off once ready is set.
-
-| parameter | min | typ | max | unit | limit | view | run | status |
-|---|---|---|---|---|---|---|---|---|
-| supply rejection, lowest from 10 kHz to 1 MHz | 48.91 (ss_0C_1v70) | 50.84 | 51.94 (ff_70C_1v90) | dB | at least 40 dB | extracted core, schematic bias and buffer | shaper | met |
-| supply rejection at 10 MHz | 25.07 (ss_0C_1v70) | 26.53 | 29.2 (ff_70C_1v90) | dB | at least 30 dB | extracted core, schematic bias and buffer | shaper | missed (stretch) |
-| output noise, 1 kHz to 100 MHz |  | 398.4 |  | uV | at most 600 uV | extracted core, schematic bias and buffer | shaper | met |
-
-![supply rejection at tt_25C_1v80](datasheet_psrr.png)
-
-![output noise density at tt_25C_1v80](datasheet_noise.png)
-
-Supply rejection and output noise density at tt_25C_1v80, from the psrr and noise testbenches' runs in the
-channel's sign-off.
-
-### Power
-
-Active power is vdd times the mean supply current in the settled active state with the 20 MHz clock
-running, and the power-down current is the supply current with en low. The power testbench runs the
-sequencer as kit cells at transistor level, synthesised from its RTL, so both count the logic's current.
-Active power is judged at tt_25C_1v80 alone. The power-down row runs the same testbench at 70 C at every
-corner, and the active power of those runs gives the figure at the other corners. At ff_70C_1v90 it
-exceeds 3.6 mW, because the beta multiplier's currents rise there. The supply current at the operating
-point, which the psrr testbench prints at every corner, is the channel's alone (no clock, no logic).
-
-| parameter | min | typ | max | unit | limit | view | run | status |
-|---|---|---|---|---|---|---|---|---|
-| active power | 2.493 (sample 7) | 2.573 | 2.706 (sample 8) | mW | at most 3.6 mW | extracted core, schematic bias and buffer | shaper | met |
-| power-down current at 70 C | 0.2203 (ss_0C_1v70 temp=70) |  | 0.3652 (ff_70C_1v90 temp=70) | uA | at most 1 uA | extracted core, schematic bias and buffer | shaper | met (stretch) |
-
-| figure | tt_25C_1v80, temp 70 | ss_0C_1v70, temp 70 | ff_70C_1v90, temp 70 |
-|---|---|---|---|
-| active power | 2.871 mW | 2.326 mW | 3.656 mW |
-| power-down current | 0.2506 uA | 0.2203 uA | 0.3652 uA |
-
-From the power testbench's run logs in run shaper (extracted core, schematic bias and buffer).
-
-| figure | tt_25C_1v80 | ss_0C_1v70 | ff_70C_1v90 |
-|---|---|---|---|
-| supply current at the operating point | 1.429 mA | 1.142 mA | 1.924 mA |
-| bias reference current | 5.02 uA | 4.048 uA | 6.704 uA |
-
-From the psrr testbench's run logs in run shaper (extracted core, schematic bias and buffer).
-
-### Stability and start-up
-
-Each feedback amplifier's phase margin is taken in place with its real load, the buffer's with the 20 pF
-line. The start-up row divides the reference current after a slow vdd ramp with en high by its value when en
-rises on a settled supply.
-
-| parameter | min | typ | max | unit | limit | view | run | status |
-|---|---|---|---|---|---|---|---|---|
-| phase margin, pole-zero stage | 54.05 (ss_0C_1v70) | 55.68 | 56.28 (ff_70C_1v90) | deg | at least 45 deg | extracted core, schematic bias and buffer | shaper | met |
-| phase margin, first-order stage | 57.05 (ss_0C_1v70) | 59.5 | 60.03 (ff_70C_1v90) | deg | at least 45 deg | extracted core, schematic bias and buffer | shaper | met |
-| phase margin, Sallen-Key stage | 72.88 (ff_70C_1v90) | 73.39 | 73.78 (ss_0C_1v70) | deg | at least 45 deg | extracted core, schematic bias and buffer | shaper | met |
-| phase margin, buffer into 20 pF | 83.34 (ss_0C_1v70) | 86.19 | 87.14 (ff_70C_1v90) | deg | at least 45 deg | extracted core, schematic bias and buffer | shaper | met |
-| reference current after a slow ramp, over its settled value | 1 (tt_25C_1v80) | 1 | 1 (tt_25C_1v80) |  | 0.95 to 1.05 | extracted core, schematic bias and buffer | shaper | met |
-| Sallen-Key trim switch, on-resistance spread from 0.9 to 1.09 V | 39.08 (ff_70C_1v90) | 79.35 | 79.35 (tt_25C_1v80) | ohm | at most 115 ohm | schematic, trim switch alone | shaper | met |
-
-The pole-zero and first-order amplifiers drive resistor networks, so their loop gain at 2 MHz sets how well
-the chain's gain holds across the trim codes.
-
-| figure | tt_25C_1v80 | ss_0C_1v70 | ff_70C_1v90 |
-|---|---|---|---|
-| loop gain at 2 MHz, pole-zero stage | 91.63 | 68.38 | 123.4 |
-| loop gain at 2 MHz, first-order stage | 41.56 | 34.25 | 51.4 |
-| loop gain at 2 MHz, Sallen-Key stage | 14.11 | 10.4 | 19.22 |
-
-From the stability testbench's run logs in run shaper (extracted core, schematic bias and buffer).
-
-### Behavioural model
-
-`model/shaper.va` describes the channel as continuous-time equations for OpenVAF. At each corner the model
-testbench fits the model's parameters from the extracted channel's stage responses, then compares the
-model's peak heights with the transistors'. The fitted gains and Q are held to the ratios that set them.
-Long pulse-height spectra run on the model with `make spectrum`, which records them in
-[spectrum.md](spectrum.md).
-
-| parameter | min | typ | max | unit | limit | view | run | status |
-|---|---|---|---|---|---|---|---|---|
-| peak-height difference, model against transistors | 0.383 (ss_0C_1v70) | 0.882 | 0.906 (ff_70C_1v90) | % | at most 2 % | model against the extracted channel | shaper | met |
-| gain of the first-order stage, fitted | 1.995 (ss_0C_1v70) | 2.002 | 2.004 (ff_70C_1v90) |  | 1.98 to 2.02 | model against the extracted channel | shaper | met |
-| gain of the buffer, fitted | 2.152 (ss_0C_1v70) | 2.153 | 2.154 (ff_70C_1v90) |  | 2.128 to 2.171 | model against the extracted channel | shaper | met |
-| Q of the Sallen-Key stage, fitted | 0.6576 (ff_70C_1v90) | 0.6678 | 0.6769 (ss_0C_1v70) |  | 0.64 to 0.7 | model against the extracted channel | shaper | met |
-
-### Sequencer
-
-The sequencer's self-checking testbench and reset test run in Icarus. Its routed layout comes from the
-stock OpenROAD flow on sky130hd at 20 MHz and is timed with OpenRCX parasitics at the slow (ss_100C_1v60)
-and fast (ff_n40C_1v95) Liberty corners with a 5% derate.
-
-| parameter | min | typ | max | unit | limit | view | run | status |
-|---|---|---|---|---|---|---|---|---|
-| failed checks, self-checking testbench |  | 0 |  |  | at most 0 | RTL in Icarus | shaper | met |
-| outputs unknown after reset |  | 0 |  |  | at most 0 | RTL in Icarus | shaper | met |
-| worst setup slack, routed |  | 22.21 |  | ns | at least 0 ns | routed layout | shaper | met |
-| worst hold slack, routed |  | 0.114 |  | ns | at least 0 ns | routed layout | shaper | met |
-| routing, DRC and antenna violations |  | 0 |  |  | at most 0 | routed layout | shaper | met |
+| stress | `signoff/shaper.toml` | drawn fingers' distances, schematic operating point |  | shaper |
+| inl | `signoff/shaper_core.toml` | extracted core, schematic bias and buffer | 1483 | shaper_core |
 
 ## Output baseline
 
@@ -236,13 +259,32 @@ headroom of every stage allows an offset of 45 mV at ss_0C_1v70 with a full-scal
 
 | parameter | min | typ | max | unit | limit | view | run | status |
 |---|---|---|---|---|---|---|---|---|
-| out - vbl at the operating point | -11.05 (sample 1) | 0.1097 | 44.22 (sample 4) | mV | -45 to 45 mV | extracted core, schematic bias and buffer | shaper | met |
+| out - vbl at the operating point | -12.02 (sample 7) | -0.02832 | 2.837 (sample 6) | mV | -45 to 45 mV | extracted core, schematic bias and buffer | shaper | met |
+| out - vbl, three standard deviations over 30 samples | -23.93 (tt_25C_1v80, mean less 3 sigma of 30 samples) |  | 24.37 (tt_25C_1v80, mean plus 3 sigma of 30 samples) | mV | at most 25 mV | extracted core, schematic bias and buffer | shaper | met |
+| largest input offset from diffusion stress in a drawn matched group |  | 1.153e-14 |  | mV | at most 0.5 mV | drawn fingers' distances, schematic operating point | shaper | met |
+
+The drawn layout sets a part of the offset that no netlist shows: a matched group whose halves sit at
+different distances from the ends of their diffusion sees different stress. Every matched group of the
+drawn amplifiers gives both halves the same distances, and the stress testbench simulates each drawn
+finger with its own distances to show it.
+
+## Overload
+
+An input above full scale drives the stages into their rails, and the pole-zero cancellation then no longer
+holds until they recover. No transistor sits on the input node or on the far plate of Cpz, which reach
+2.9 V and 2.4 V with a 2.0 V input. The recovery at each corner is recorded by `make overload` in
+[overload.md](overload.md): the time until out is back within 2 mV of its baseline after a 1.0 V and a
+2.0 V input, and the error of a full-scale pulse that follows 5 us after the overload.
 
 ## Trim
 
-The trim pins set T, which scales every shaping resistor by m = 0.75 + T/6. The code that cancels the
-detector's decay best also centres the peaking time. The default T = 10 serves an uncalibrated part, and
-its tail is the tail_untrimmed row.
+The trim pins set T, which scales Rpz, Rs, R11, R12, R21 and R22 by m = 0.75 + T/6 and Rf by
+1 + 0.96 (m - 1). The amplifiers' and the buffer's delays do not scale with the code, so with every time
+constant scaled alike the full scale would rise with m (by 3.5% from code 00 to 11 at tt_25C_1v80 on the
+schematic). Rf's shallower law takes that back, and the full scale at each code is within the
+fullscale_code_spread row. R12/R11, which sets the first-order gain, does not move with the code.
+The code that cancels the detector's decay best also centres the peaking time. The default T = 10 serves an
+uncalibrated part, and its tail is the tail_untrimmed row.
 
 | trim[1:0] | m | shaping resistors |
 |---|---|---|
@@ -266,10 +308,10 @@ that it chose.
 
 | figure | tt_25C_1v80 | ss_0C_1v70 | ff_70C_1v90 |
 |---|---|---|---|
-| code 00: peaking, tail, full scale | 91.23 ns, 1.428 %, 336.5 mV | 114.7 ns, 0.2218 %, 330.6 mV | 71.25 ns, 2.413 %, 344.9 mV |
-| code 01: peaking, tail, full scale | 102 ns, 0.263 %, 351.8 mV | 127.6 ns, 1.207 %, 345.3 mV | 79.81 ns, 1.469 %, 359.5 mV |
-| code 10: peaking, tail, full scale | 114 ns, 0.8304 %, 360.8 mV | 142.5 ns, 2.576 %, 353.7 mV | 89.22 ns, 0.6108 %, 368.3 mV |
-| code 11: peaking, tail, full scale | 124.6 ns, 1.903 %, 367.3 mV | 155.3 ns, 3.885 %, 360 mV | 97.63 ns, 0.2318 %, 374.3 mV |
+| code 00: peaking, tail, full scale | 82.89 ns, 1.338 %, 351.5 mV | 104.9 ns, 0.1316 %, 348.3 mV | 64.56 ns, 2.281 %, 358.7 mV |
+| code 01: peaking, tail, full scale | 95.95 ns, 0.2142 %, 351.3 mV | 120.4 ns, 1.258 %, 346.6 mV | 74.95 ns, 1.408 %, 357.3 mV |
+| code 10: peaking, tail, full scale | 110.5 ns, 0.8817 %, 352.8 mV | 138.3 ns, 2.632 %, 347.2 mV | 86.57 ns, 0.5626 %, 358.7 mV |
+| code 11: peaking, tail, full scale | 123 ns, 1.978 %, 351.3 mV | 153.3 ns, 3.971 %, 345 mV | 96.56 ns, 0.2864 %, 356.9 mV |
 | best code | 01 | 00 | 11 |
 
 From the pulse testbench's run logs in run shaper (extracted core, schematic bias and buffer).
@@ -293,8 +335,9 @@ once ready is set, so no flop toggles while the channel measures. en must be low
 | hold asserted, ready falls | en falling | no clock | asynchronous |
 | clock gated off | ready rising, or en low | | |
 
-When hold releases, out makes a short excursion of a few hundred millivolts while the class-A output stages
-settle, and it is back at its baseline before ready rises. out is valid only while ready is high, and
+When hold releases, out makes a short excursion while the class-A output stages settle, and it is back at
+its baseline before ready rises. The figures below give the excursion's extremes from the settled baseline
+and the time from the release until out is last outside 2 mV of it. out is valid only while ready is high, and
 whatever reads out must ignore it until then. The wake-up row runs from en rising
 until the baseline of out is within 2 mV of its settled value and a test pulse's peak is within 1% of its
 settled height. The wake-up testbench also puts a test pulse at ready's rising edge, and one 1 us earlier,
@@ -306,9 +349,13 @@ and fails if the pulse at ready is off by more than 1% or the baseline by more t
 
 | figure | tt_25C_1v80 | ss_0C_1v70 | ff_70C_1v90 |
 |---|---|---|---|
+| en rising to hold released | 3.1 us | 3.1 us | 3.1 us |
+| lowest out after the release, from the settled baseline | -397.6 mV | -400.6 mV | -388.3 mV |
+| highest out after the release, from the settled baseline | 389.9 mV | 285.3 mV | 489.3 mV |
+| release until out is last outside 2 mV of its baseline | 0.4298 us | 0.5047 us | 0.3458 us |
 | en rising to ready rising | 4.6 us | 4.6 us | 4.6 us |
-| peak error of the test pulse at ready's rising edge | -0.0008948 % | 0.0007293 % | -0.0002091 % |
-| peak error of the test pulse 1 us before ready | 0.07964 % | -0.6886 % | -0.009173 % |
+| peak error of the test pulse at ready's rising edge | -0.001807 % | 0.003504 % | -0.0002049 % |
+| peak error of the test pulse 1 us before ready | 0.379 % | 0.6711 % | 0.002552 % |
 
 From the wakeup testbench's run logs in run shaper (extracted core, schematic bias and buffer).
 
@@ -330,9 +377,10 @@ alone. The power-down row gives the whole current at 70 C.
 ## Layout
 
 The core, from the pole-zero stage through the Sallen-Key stage, is drawn by `layout/shaper_core.py` and
-measures 377.5 um by 217.7 um. The three amplifiers sit side by side, with the MIM capacitors above them in
-common-centroid arrays and the resistor strings below. The bias, the buffer and the channel's top level
-are schematic, with junction areas and estimated wire loads.
+measures 382.4 um by 210.1 um (0.080 mm2, the bounding box that the drawn-core sign-off reports). The three
+amplifiers sit side by side, with the MIM capacitors above them in common-centroid arrays and the resistor
+strings below. The bias, the buffer and the channel's top level are schematic, with junction areas and
+estimated wire loads.
 
 ![drawn core](layout_shaper_core.png)
 
