@@ -69,8 +69,7 @@ def plot_noise(run_dir, png):
 
 
 def plot_wakeup(run_dir, png):
-    waves = read_wrdata(run_dir / "at_ready" / "waves.txt",
-                        ["v(in)", "v(out)", "v(ready)", "v(en)", "v(xdut.hold)"])
+    waves = read_wrdata(run_dir / "at_ready" / "waves.txt", [f"v({node})" for node in wakeup.SAVED])
     wakeup_us = printed_figure((run_dir / "command.log").read_text(), "wakeup_us")
     vdd = float(np.max(waves["v(en)"]))
     ready = rising_edge(waves["time"], waves["v(ready)"], vdd / 2)

@@ -12,11 +12,12 @@ EN_EDGE = 2e-9
 SETTLED_PULSE = EN_RISE + 9e-6
 TEST_AMPLITUDE = 0.3
 RECORD_AFTER_PULSE = 1.2e-6
+SAVED = ("in", "out", "ready", "en", "xdut.hold")
 
 
 def pulse_run(name, start):
     stimulus = Stimulus(en_rise=EN_RISE, pulse_start=start, pulse_amp=TEST_AMPLITUDE, stop=start + RECORD_AFTER_PULSE,
-                        save=("in", "out", "ready", "en", "xdut.hold"))
+                        save=SAVED)
     waves = simulate(stimulus, name)
     figures = measure_pulse(waves["time"], waves["v(in)"], waves["v(out)"], start, baseline_window=100e-9)
     return waves, figures

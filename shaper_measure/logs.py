@@ -25,15 +25,10 @@ def printed_figure(text, name):
     'name = value at= time' or 'name = value from= start to= end'."""
     value = _printed_values(text, name)
     words = value.split()
-    figure = _number(words[0]) if words else None
-    suffix = words[1:]
-    if len(suffix) % 2 or (suffix and suffix[::2] not in (["at="], ["from=", "to="])):
-        figure = None
-    elif any(_number(word) is None for word in suffix[1::2]):
-        figure = None
-    if figure is None:
+    labels, numbers = words[1::2], words[::2]
+    if len(words) % 2 == 0 or labels not in ([], ["at="], ["from=", "to="]) or None in map(_number, numbers):
         raise MeasureError(f"{name} is printed as {value!r}")
-    return figure
+    return float(words[0])
 
 
 def printed_count(text, name):
