@@ -395,3 +395,4 @@ Every row that is not met in the records above, and every item of the pending li
 | row | about | status | pending reason |
 |---|---|---|---|
 | shaper:psrr_10meg | supply rejection to out at 10 MHz | missed (stretch) |  |
+| psrr_10meg |  | pending | stretch row of shaper, unmet: 28.0 dB at ss_0C_1v70 against 30 dB at least (extracted core, sign-off run); signoff gates nothing on a stretch row, so it stands here under a key of the project's own |
