@@ -133,7 +133,7 @@ under `$PDK_ROOT`). Both install the Python packages of `requirements.txt` and b
 | command | what it does | run time |
 |---|---|---|
 | `make pulse` | the full-scale pulse through the whole channel with the extracted core at tt_25C_1v80, at each trim code, with its plot in `build/pulse_tt_25C_1v80.png` | about 5 minutes on one core |
-| `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest) | 15 minutes on 8 cores and 88 CPU minutes for `.ci/run` under `/usr/bin/time` |
+| `make test` | the test command of CI: `signoff run` on every configuration in `signoff/`, then the measurement tests (pytest) | 16 minutes on 8 cores and 99 CPU minutes (user plus system), from `/usr/bin/time bash .ci/run` in a fresh clone with an empty HOME; the same run made the records of the Results and the datasheet |
 
 The other targets:
 
